@@ -3,21 +3,24 @@
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
+PASSIVES ?=
 BENCHES = element element_loop loops filter_ac filter_tran filter_thd filter_noise
 CONFIG = signoff/rota_logband.toml
 SIMCONFIG = build/sim/rota_logband_sim.toml
 
-.PHONY: all sim element test signoff
+.PHONY: all sim element test signoff crossings
 
 all: test
 
 # every bench once at one point
 sim:
-	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(SIMCONFIG)
+	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(SIMCONFIG) $(PASSIVES)
+	status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER), $(VDD) V, $(TEMP) C"; \
-		signoff sim $(SIMCONFIG) $$bench --corner sim || exit 1; \
-	done
+		signoff sim $(SIMCONFIG) $$bench --corner sim || status=1; \
+	done; \
+	exit $$status
 
 # one element and its loopless device at tt
 element:
@@ -28,3 +31,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the crossings of the ranges, outside sign-off
+crossings:
+	-$(MAKE) sim CORNER=ss VDD=1.62 TEMP=-40 > build/crossing_ss_cold.log
+	-$(MAKE) sim CORNER=ff VDD=1.62 TEMP=85 > build/crossing_ff_hot_low_supply.log
+	-$(MAKE) sim CORNER=ss VDD=1.8 TEMP=27 PASSIVES=low > build/crossing_ss_passives_low.log
+	-$(MAKE) sim CORNER=ff VDD=1.8 TEMP=27 PASSIVES=high > build/crossing_ff_passives_high.log

@@ -92,7 +92,9 @@ Second review
        readout diodes write their own shot noise onto the gates of N_1 and N_2. Shot noise alone
        then gives about 52.3 dB at ss_cold against the 54 dB row.
      - serious
-     - Open. See the dynamic range entry of signoff/pending for the measured figure.
+     - Open. The first cut measures 42.1 dB at ss_cold, and doc/noise.rst shows a second
+       mechanism: noise on the gain-setting currents multiplies the DC of N_2. A fix changes the
+       architecture and needs its own review.
      - Row dynamic_range (filter_noise at every corner).
    * - S2
      - Cutoff, THD and dynamic range are binding on the extracted core, but a configuration of
@@ -107,5 +109,24 @@ Second review
      - An I_B removal sink at the output adds I_B instead of removing it, so iout would draw
        about 24 uA instead of 8 uA.
      - serious
-     - The expander sources I_B from a cascoded pfet_01v8_lvt source (ports vbp, vcp).
+     - The expander sources I_B from repeated vbp units (port vbp). A cascode on them went into
+       triode at ff_hot, so they have none.
      - Row output_dc (DC current of iout at codes 0, 3 and 7, every corner).
+
+Changes made during the first cut
+---------------------------------
+
+The first cut keeps the plan's blocks, signal path and pins. The changes below were made inside
+blocks when simulation showed a fault. None of them went through a separate review; each is
+listed in doc/failures.rst with its cause.
+
+- The HBTE has a sense port s (the amplifier input, tied to c in the core), so that the loop
+  can be broken at a MOS gate, and the core brings out the rail driver's loop as rail_drive and
+  rail_shunt, which the top level ties together.
+- I_B is 10 I_U instead of 8 I_U, for class A at -40 C. This adds about 4 uA of supply current.
+- C1 and C2 are 18.2 pF returned to vr instead of 20 pF to ground, because the copy's source
+  slope m (about 1.18) lengthens tau and because rail noise reached the output through a
+  grounded capacitor.
+- The readout currents I_r come from the same filtered vtn line as the state sinks, through a
+  PMOS mirror in the core, and the core no longer takes vtp.
+- The vtn unit in the bias block has its drain held near the state nodes by a cascode on vcref.

@@ -35,3 +35,121 @@ Amplifier load out of headroom at ff_hot
    The degenerated load of the input amplifier lifted the load-diode node at ff_hot and left the
    reference-side device with 0.11 V, for 16 mV of offset. A wider load with 50 kOhm keeps the
    offset within 1.6 mV at every corner.
+
+Element
+-------
+
+Fit error above 5% at W/L 960
+   The slope factor drifts from 1.34 to 1.46 between 10 nA and 10 uA, and the least-squares fit
+   left 5.1% at tt. The element is now W=360 L=0.25 (W/L 1440), which leaves 4.5%.
+
+NMOS follower out of headroom
+   The gate-source drop of an NMOS follower, with its body effect, railed the amplifier at
+   ss_cold and 1.62 V. The amplifier is PMOS-input and the follower is a PMOS device.
+
+Inner loop peaking
+   A Miller capacitor from the collector to the amplifier output gave a good margin at the break
+   point, but its inner loop scaled with the element current against a fixed gate pole and
+   peaked by up to 8 dB. Every pole now scales with the element current: the collector
+   capacitor, the feed capacitor from s, and the tracking follower.
+
+Ringing follower
+   With its well tied to its source, the PMOS follower's only output conductance was its gate
+   transconductance, and it rang under 1.25 pF of gate load at 1 uA. The well now sits on vcref
+   through a 100 kOhm, 0.8 pF filter.
+
+Tracking that cancelled the follower
+   A replica on g and e pushed the follower bias up as g rose, which cancelled the follower's
+   output conductance and cut the margin to 18 to 40 degrees. The tracking mirror's gate is
+   filtered to about 0.5 MHz.
+
+Compressed tracking ratio
+   The drop of the ceiling device on the output side alone compressed the tracking ratio by 1.75
+   at 16 uA. Matched series devices now sit on the diode and return sides.
+
+Replica return 2x off at 1 uA
+   L = 0.5 PMOS in weak inversion is sensitive to its drain voltage. The return mirror uses
+   L = 2, and the emitter current equals the collector current within 0.4% above 1 uA at tt.
+
+Collector at 17 V in the sweep
+   Under the sign-off options the saturated collector solved to 17 V at 3.5 pA, and the fit
+   rejected the non-monotonic data. The element bench returns the collector to vcref through
+   10 GOhm, which carries no current while the loop holds.
+
+Ambiguous loop phase
+   A loop with two integrators starts near plus or minus 180 degrees, and one margin read as 405
+   degrees. The loop bench folds margins into -180 to 180 degrees and checks both the first and
+   the last unity crossing.
+
+Gate latched high
+   The replica on g and e can latch g high, where it feeds more bias than the follower can sink.
+   A 100 uA ceiling on the tracked bias prevents it, which was checked from forced high starting
+   points and by a recovery transient.
+
+Core and expander
+-----------------
+
+Floating input port
+   The collector of D_1 and the drain of N_2 sat on an internal net instead of port in, and the
+   operating point collapsed. Both are on in.
+
+Cutoff 16% low
+   A weak-inversion copy follows exp(-V_S/(m U_T)) with m near 1.18 in this kit, so tau is
+   C m U_T / I_D and the slope factor does not cancel. C1 and C2 were cut to 17.1 pF, which keeps
+   C m near 20 pF for noise, and later set to 18.2 pF to centre the cutoff over the corners.
+
+I_B 10% low
+   A single W=32 lvt PMOS gives 7.2 times a W=4 unit, not 8 times. Units are repeated.
+
+I_r 2.6% low at code 7
+   A shared cascode squeezed the drains of the readout units. Each unit has its own cascode.
+
+Loop mirror headroom
+   With 32/4 mirror devices the mirror input sat at 0.79 V at ss_cold and choked N_1's cascode,
+   and a 128/1 mirror copied 3% high at ff_hot. The mirror is 256/4 under 64/1 cascodes.
+
+Rail driver margin of 27 degrees
+   The uncompensated flipped voltage follower rang. It has 0.25 pF, and 0.3 pF in series with
+   5 kOhm, on its drive node, and a 24 uA follower bias.
+
+Core oscillation near 30 MHz
+   An early element peaked above 0 dB at 40 to 60 MHz under a copy load, and the core oscillated.
+   The element's compensation was reworked (see above).
+
+Start-up runaway
+   The two tuning filters had unequal time constants, so I_r came up before the sinks, the
+   states ran away and iout sat at 190 uA for 10 us. The readout currents now come from the
+   same filtered line as the sinks.
+
+Whole circuit
+-------------
+
+Tuning unit against uncascoded users
+   The vtn unit in the bias block had its drain at 0.6 V while its only users, the state sinks,
+   sit at 0.25 to 0.39 V, so the sinks ran 2.5% low and the loop gain 11% high. The unit's drain
+   is now held near the state nodes by an lvt cascode on vcref.
+
+Class A lost at -40 C
+   With a PTAT I_B of 8 I_U, D_1 sat at 7.1 uA at -40 C and its least current for a full-scale
+   tone at 0.9 f_c was 0.01 uA. I_B is 10 I_U at both ends of the filter.
+
+Rail noise at the output
+   With C1 and C2 returned to ground, noise on vcref moved vr, and x1 and x2 could not follow it
+   above about 100 kHz. The vcref generator alone gave 10.7 nA rms at the output. The state
+   capacitors now return to vr, so rail noise is common to every ratio p_k.
+
+Tuning-line filter noise
+   The thermal noise of the 0.93 MOhm filter resistors on vtn and vtp (kT/C on the filter node)
+   changed I_D and I_r independently, which moves the cell gain and multiplies the 9 uA DC of
+   N_2 (14.5 nA rms at the output from the vtn filter alone). Sinks and readout currents now
+   share one filtered line, so that noise cancels in I_r/I_D.
+
+Expander source in triode at ff_hot
+   The cascoded I_B source in the expander was left with 0.17 V against a wide next stage at
+   ff_hot, and 15% of the signal went into it (passband gain -1.8 dB, THD -35 dBc). Its cascode
+   was removed, and the next stage uses 40/1 mirror devices.
+
+Start-up of 46 us
+   The 30 kHz filters set a slow tail on the output after the supply ramp (46 us at tt, 51 us at
+   ss_cold). With one tuning line for sinks and readout currents the loop gain no longer moves
+   while the line settles, and start-up is 31 to 33 us.

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Single-corner configuration for make sim
 
-if {$argc != 4} {
-    puts stderr "usage: simconfig.tcl PROCESS VDD TEMP OUTPUT"
+if {$argc < 4 || $argc > 5} {
+    puts stderr "usage: simconfig.tcl PROCESS VDD TEMP OUTPUT ?PASSIVES?"
     exit 2
 }
-lassign $argv process vdd temp output
+lassign $argv process vdd temp output passives_corner
 
 # check the point against the kit's corners
 if {$process ni {tt ss ff sf fs}} {
@@ -19,11 +19,17 @@ foreach {name value} [list VDD $vdd TEMP $temp] {
     }
 }
 
-# move the passives with the process, as sign-off does
+# move the passives with the process, as sign-off does, unless a crossing names them
+if {$passives_corner eq ""} {
+    set passives_corner [dict get {tt nom ss high ff low sf nom fs nom} $process]
+}
+if {$passives_corner ni {nom high low}} {
+    puts stderr "simconfig: passives must be nom, high or low, not '$passives_corner'"
+    exit 2
+}
 set passives ""
-switch $process {
-    ss {set passives "res = \"high\"\ncap = \"high\"\n"}
-    ff {set passives "res = \"low\"\ncap = \"low\"\n"}
+if {$passives_corner ne "nom"} {
+    set passives "res = \"$passives_corner\"\ncap = \"$passives_corner\"\n"
 }
 
 # take everything but the locked include from the project configuration
@@ -47,4 +53,4 @@ puts $out "temp = $temp"
 puts -nonewline $out $passives
 puts $out $body
 close $out
-puts "simconfig: wrote $output for $process, $vdd V, $temp C"
+puts "simconfig: wrote $output for $process, $vdd V, $temp C, passives $passives_corner"
