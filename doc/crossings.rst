@@ -3,8 +3,8 @@ Crossings
 
 Sign-off runs the three corners of the specification. ``make crossings`` runs every bench once,
 on the schematic, without mismatch, at the crossings of the ranges that those corners do not
-cover. The figures below come from that run, at code 3 unless a code is named. Rows of the
-specification that hold at tt only (power, the element's fit) are given for reference.
+cover, and at slow and cold again for reference. The figures below come from that run, at
+code 3 unless a code is named. Power is bound at tt only and is given for reference.
 
 .. list-table::
    :header-rows: 1
@@ -20,40 +20,40 @@ specification that hold at tt only (power, the element's fit) are given for refe
      - 58.4 / 56.5
      - 59.0 / 60.5
    * - Least margin of the other loops (deg)
-     - 61.1
-     - 58.2
-     - 55.8
-     - 63.9
+     - 60.4
+     - 54.5
+     - 55.3
+     - 63.2
    * - Cutoff at codes 0, 3, 7 (kHz)
-     - 275, 851, 1565
-     - 371, 1140, 1929
-     - 378, 1132, 2004
-     - 284, 896, 1565
+     - 274, 849, 1561
+     - 369, 1134, 1917
+     - 376, 1124, 1991
+     - 283, 894, 1561
    * - Passband gain at 100 kHz (dB)
-     - -0.30
-     - -0.95
-     - -0.16
-     - -0.49
+     - -0.07
+     - -0.27
+     - +0.04
+     - -0.17
    * - Rejection at 4 MHz (dB)
      - 24.7
-     - 26.1
-     - 24.3
-     - 28.0
+     - 27.0
+     - 24.8
+     - 28.3
    * - Start-up (us)
-     - 32.5
-     - 31.2
-     - 29.4
-     - 31.4
+     - 32.6
+     - 31.5
+     - 29.0
+     - 31.7
    * - THD at 100 kHz, m = 0.5 (dBc)
-     - -43.5
-     - **-39.1**
-     - -47.2
-     - -47.4
+     - -45.9
+     - -48.8
+     - -48.8
+     - -47.5
    * - Dynamic range, .noise estimate (dB)
      - 42.1
      - 43.3
      - 43.4
-     - 42.2
+     - 42.1
    * - Least D_1, D_2 current at full scale (uA)
      - 0.79
      - 1.33
@@ -65,17 +65,17 @@ specification that hold at tt only (power, the element's fit) are given for refe
      - 0.422
      - 0.600
    * - DC current of iout at codes 0, 3, 7 (uA)
-     - 8.71, 8.29, 7.97
-     - **7.19, 6.59, 6.17**
-     - 7.90, 7.50, 7.21
-     - 7.78, 7.19, 6.93
+     - **9.17**, 8.73, 8.40
+     - 7.45, **6.81, 6.35**
+     - 8.61, 8.20, 7.91
+     - 7.97, 7.35, 7.09
    * - Power (uW)
-     - 241
-     - 362
-     - 342
-     - 358
+     - 242
+     - 363
+     - 343
+     - 360
 
-Two figures miss at fast and hot with low supply. THD is -39.1 dBc against -40 dBc, and the DC
-current of iout falls to 6.2 uA at code 7 (6.9 uA at code 7 with high passives), against the
-project's own 7 uA to 9 uA. Both are listed in signoff/pending under crossings. The dynamic
-range misses at every point, as it does at the sign-off corners.
+Every row of the specification holds at these points except the dynamic range, which misses
+everywhere as it does at the sign-off corners. The project's own row on the DC current of iout
+misses at slow and cold (code 0) and at fast and hot with low supply (codes 3 and 7); both are
+listed in signoff/pending.

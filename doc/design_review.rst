@@ -109,8 +109,8 @@ Second review
      - An I_B removal sink at the output adds I_B instead of removing it, so iout would draw
        about 24 uA instead of 8 uA.
      - serious
-     - The expander sources I_B from repeated vbp units (port vbp). A cascode on them went into
-       triode at ff_hot, so they have none.
+     - The expander sources I_B from repeated vbp units into the drain of its output copy, which
+       a regulated cascode holds at vcref (ports vbp, vcp, vbn, vcref).
      - Row output_dc (DC current of iout at codes 0, 3 and 7, every corner).
 
 Changes made during the first cut
@@ -130,3 +130,6 @@ listed in doc/failures.rst with its cause.
 - The readout currents I_r come from the same filtered vtn line as the state sinks, through a
   PMOS mirror in the core, and the core no longer takes vtp.
 - The vtn unit in the bias block has its drain held near the state nodes by a cascode on vcref.
+- The expander's output cascode is regulated by a small amplifier against vcref, and I_B enters
+  at the copy's drain. Its sense input s and the drain ed are ports, tied together at the top,
+  so that this loop can be broken for measurement.

@@ -145,9 +145,12 @@ Tuning-line filter noise
    share one filtered line, so that noise cancels in I_r/I_D.
 
 Expander source in triode at ff_hot
-   The cascoded I_B source in the expander was left with 0.17 V against a wide next stage at
-   ff_hot, and 15% of the signal went into it (passband gain -1.8 dB, THD -35 dBc). Its cascode
-   was removed, and the next stage uses 40/1 mirror devices.
+   The cascoded I_B source in the expander fed iout and was left with 0.17 V against a wide next
+   stage at ff_hot, and 15% of the signal went into it (passband gain -1.8 dB, THD -35 dBc).
+   Without its cascode it ran 3% to 5% high, and near triode it still set THD at -40.1 dBc at
+   ff_hot. I_B now goes into the copy's drain, which a regulated cascode holds at vcref, so the
+   source has 0.8 V of headroom and iout sees only the cascode's drain. THD at ff_hot is
+   -50.4 dBc, and the copy's drain no longer moves with the signal.
 
 Start-up of 46 us
    The 30 kHz filters set a slow tail on the output after the supply ramp (46 us at tt, 51 us at

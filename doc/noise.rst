@@ -40,7 +40,8 @@ I_r counts twice in each cell, and a readout current shared by both cells counts
 nA rms of noise on the shared readout current gives about 16 nA rms at the output.
 
 Contributions to the output noise from 1 kHz to 1 MHz at tt, code 3, from the filter_noise deck
-of the sign-off run (schematic), grouped by device:
+of the sign-off run made after the second attempt (schematic, before the expander's cascode was
+regulated), grouped by device:
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +89,7 @@ schematic.
    returned to ground.
 #. State capacitors returned to vr, and the sinks and the readout currents taken from one
    filtered tuning line, so that both of those terms cancel: 42.1 dB at ss_cold, 42.9 dB at tt,
-   43.4 dB at ff_hot. The same change raised I_B from 8 I_U to 10 I_U for class A at -40 C,
+   43.4 dB at ff_hot (42.8 dB at tt in the last sign-off run, after the expander's change). The same change raised I_B from 8 I_U to 10 I_U for class A at -40 C,
    which lowers the modulation index in the core by 1 dB.
 
 Reaching 54 dB needs about 11 dB more. The gain-setting currents would have to be made

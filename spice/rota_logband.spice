@@ -11,7 +11,7 @@ Xinput iin iin core_in vinref vbn vbp vcp vcn vdd vss rota_input
 Xcore core_in gr2 vr vtn vbn vbp vcp vcn vcref rail_gate rail_gate vdd vss rota_core
 
 * output expander
-Xexpander gr2 vr iout vbp vcn vdd vss rota_expander
+Xexpander gr2 vr iout expander_ed expander_ed vbp vcp vbn vcref vdd vss rota_expander
 
 * estimated wire loads between blocks
 Cw_core_in core_in vss 60f

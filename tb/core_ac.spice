@@ -26,7 +26,7 @@ Iin vdd in dc 0 ac 1
 
 * core and expander, rail loop closed
 Xcore in gr2 vr vtn vbn vbp vcp vcn vcref rail_gate rail_gate vdd 0 rota_core
-Xexpander gr2 vr iout vbp vcn vdd 0 rota_expander
+Xexpander gr2 vr iout vbp vcp vcn vdd 0 rota_expander
 
 * next stage, output current sensed at the pin
 Vout next_in iout 0

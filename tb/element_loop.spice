@@ -74,32 +74,13 @@ set num_threads=1
 ac dec 40 10k 2g
 
 * measure every instance
-* Each figure starts at -999 because a failed measure keeps the value it had before.
-* The last unity crossing is checked too, so that a resonant peak above 0 dB is caught.
-* Margins are folded into -180 to 180 degrees, because a loop with two integrators starts
-* at an ambiguous phase of 180 degrees.
 foreach inst in1 in2p3 in8 in16 rd1 rd2p3 rd8 rd16 out1 out2p3 out8 out16
   let gain = -v(x{$inst}.c)/v(x{$inst}.s)
-  let gain_db = db(gain)
-  let margin = 180 + cph(gain)*180/pi
-  let first_crossing = -999
-  let last_crossing = -999
-  let first_margin = -999
-  let last_margin = -999
-  meas ac first_crossing when gain_db=0 fall=1
-  meas ac last_crossing when gain_db=0 fall=last
-  if first_crossing > 0
-    meas ac first_margin find margin at=first_crossing
-    let first_margin = first_margin - 360*floor((first_margin + 180)/360)
-  end
-  if last_crossing > 0
-    meas ac last_margin find margin at=last_crossing
-    let last_margin = last_margin - 360*floor((last_margin + 180)/360)
-  end
-  let pm_{$inst} = min(first_margin, last_margin)
+  source tb/measure_loop.ngspice
+  let pm_{$inst} = margin_deg
   let pm_now = pm_{$inst}
   echo pm_{$inst}_deg = $&pm_now
-  echo fc_{$inst}_hz = $&first_crossing
+  echo fc_{$inst}_hz = $&crossover_hz
 end
 
 * keep the worst configuration at each current

@@ -67,3 +67,40 @@ def test_cutoff_of_known_butterworth():
 def test_cutoff_missing_gives_no_figure():
     values = run_deck("measure_cutoff_flat.spice")
     assert "fc" not in values
+
+
+def loop_answer(poles, dc_gain):
+    """Unity crossing and phase margin of dc_gain / prod(1 + s/p), found numerically."""
+    freq = np.logspace(1, 9, 2000001)
+    gain = dc_gain / np.prod([1 + 1j * freq / pole for pole in poles], axis=0)
+    index = np.nonzero(np.abs(gain) >= 1)[0][-1]
+    phase = -sum(np.degrees(np.arctan(freq[index] / pole)) for pole in poles)
+    return freq[index], 180 + phase
+
+
+@pytest.fixture(scope="module")
+def loops():
+    return run_deck("measure_loop.spice")
+
+
+def test_loop_margin_of_two_poles(loops):
+    crossover, margin = loop_answer([1e3, 1e6], 1000)
+    assert loops["crossover1"] == pytest.approx(crossover, rel=1e-2)
+    assert loops["margin1"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_margin_catches_swapped_sign(loops):
+    _, margin = loop_answer([1e3, 1e6], 1000)
+    assert loops["margin2"] == pytest.approx(margin - 180, abs=0.5)
+
+
+def test_loop_margin_negative_for_three_poles(loops):
+    crossover, margin = loop_answer([1e3, 1e5, 1e6], 10000)
+    assert margin < 0
+    assert loops["crossover3"] == pytest.approx(crossover, rel=1e-2)
+    assert loops["margin3"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_without_crossing_fails(loops):
+    assert loops["margin4"] == -999
+    assert loops["crossover4"] == -999

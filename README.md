@@ -12,10 +12,11 @@ tracking source follower drives its gate, so that the loop and not the device's 
 capacitance sets its speed.
 
 ```
- mixer           rota_input               rota_core                                rota_expander
- I_mix + i --iin--> regulated      --in--> cell 1 (D1 M1 R1 N1, C1) --loop mirror--> 2x copy of R2 --iout--> next stage
- 20k || 2p         cascode, +I_B           cell 2 (D2 M2 R2 N2, C2) --gr2---------->  + I_B source
-                   lvt PMOS mirror         N2 feeds back into D1; rail driver on vr
+ mixer            rota_input                 rota_core                                rota_expander
+ I_mix + i --iin--> regulated cascode --in--> cell 1: D1 M1 R1 N1, C1                 2x copy of R2 under
+ 20k || 2p          + I_B sink                  N1 --loop mirror--> D2                 a regulated cascode,
+                    lvt PMOS mirror           cell 2: D2 M2 R2 N2, C2 --gr2----------> less I_B --iout--> next stage
+                                                N2 feeds back into D1; rail driver on vr
  PTAT 1 uA --iref--> rota_bias: reference, 3-bit DAC, bias and tuning lines, vcref, vinref
 ```
 
@@ -31,22 +32,23 @@ still judged on the schematic here, because the core is not drawn yet.
 | HBTE error from its exponential, 10 nA to 10 uA (tt) | at most 5% | 4.54% (loopless device 4.78%) | met |
 | HBTE local-loop phase margin at 1 uA | at least 45 deg | 55.8 deg (ss_cold) | met |
 | HBTE local-loop phase margin at 16 uA | at least 45 deg | 55.0 deg (ss_cold) | met |
-| Phase margin of the other loops | at least 45 deg | 59.8 deg (ff_hot, rail driver) | met |
-| Passband gain at 100 kHz | -2 dB to 2 dB | -0.65 dB (ff_hot) | met |
+| Phase margin of the other loops | at least 45 deg | 56.3 deg (ff_hot, expander cascode) | met |
+| Passband gain at 100 kHz | -2 dB to 2 dB | -0.07 dB (ss_cold) | met |
 | Rejection at 4 MHz against 100 kHz | at least 18 dB | 24.7 dB (ss_cold) | met |
-| Start-up to 1% after the supply ramp | at most 50 us | 32.5 us (ss_cold) | met |
-| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 827 kHz to 1.196 MHz | met |
-| THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -40.1 dBc (ff_hot) | met, marginal |
+| Start-up to 1% after the supply ramp | at most 50 us | 32.6 us (ss_cold) | met |
+| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 825 kHz to 1.191 MHz | met |
+| THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -45.9 dBc (ss_cold) | met |
 | Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 42.1 dB (ss_cold) | open |
-| Power at tt | at most 360 uW | 347 uW | met |
+| Power at tt | at most 360 uW | 348 uW | met |
 | Model cutoff against the transistors | within 5% | no model yet | open |
 | Least D_1, D_2 current at full scale, 0.9 f_c | at least 0.25 uA | 0.79 uA (ss_cold) | met |
 | Least V_DS of the input common-gate device | at least 0.1 V | 0.159 V (ss_cold) | met |
-| DC current of iout, codes 0, 3, 7 | 7 uA to 9 uA | 6.87 uA to 8.71 uA | open at ff_hot, code 7 |
+| DC current of iout, codes 0, 3, 7 | 7 uA to 9 uA | 7.07 uA to 9.17 uA | open at ss_cold, code 0 |
 
 The last three rows are the project's own. Cutoff against code on the same run, without mismatch: 329 kHz,
-1.015 MHz and 1.80 MHz at codes 0, 3 and 7 at tt. Codes 0 and 7 are stretch rows, and
-code 0 runs high at every corner (275 kHz to 376 kHz against 187.5 kHz to 312.5 kHz).
+1.012 MHz and 1.79 MHz at codes 0, 3 and 7 at tt. Codes 0 and 7 are stretch rows, and
+code 0 runs high at tt and ff_hot (274 kHz to 375 kHz over the corners, against 187.5 kHz to
+312.5 kHz).
 
 Open rows and unbuilt parts are listed, with their best figures and reasons, in
 signoff/pending, which CI prints. The noise budget and the attempts on the dynamic range are in
@@ -104,9 +106,9 @@ filter's noise and the line's errors cancel in the cell gain I_r / I_D.
 | rota_core | cells 1 and 2, copies and cascodes, loop mirror, readout mirror, tuning filter, rail driver | |
 | rota_input | regulated cascode at vinref, filtered I_B sink, cascoded lvt PMOS mirror | |
 | rota_bias | reference diode, bias lines, binary DAC, vcref and vinref | |
-| rota_expander | 2x copy of R_2 under a cascode, I_B source into iout | |
+| rota_expander | 2x copy of R_2 under a regulated cascode, I_B source into the copy's drain | |
 
-The whole filter draws 347 uW at tt (filter_tran, sign-off run, schematic).
+The whole filter draws 348 uW at tt (filter_tran, sign-off run, schematic).
 
 Bias lines are gate voltages, each defined by the unit device it biases:
 
