@@ -75,20 +75,14 @@ def run(tmp_path, dc=None, ac=None, extra=()):
     return result.returncode, figures, result.stderr
 
 
-def test_exact_exponential(tmp_path):
-    code, figures, _ = run(tmp_path, exact_sweep(80), single_pole(5e6))
+@pytest.mark.parametrize("slope", [80.0, 160.0])
+def test_exact_exponential(tmp_path, slope):
+    # The doubled slope must fit as well and report its own slope, so a factor of 2 shows.
+    code, figures, _ = run(tmp_path, exact_sweep(slope), single_pole(5e6))
     assert code == 0
     assert figures["hbte_error_pct"] < 1e-4
     assert figures["hbte_decades"] == pytest.approx(8.0, abs=1e-6)
-    assert figures["hbte_mv_per_decade"] == pytest.approx(80.0, rel=1e-6)
-
-
-def test_doubled_slope_still_fits(tmp_path):
-    code, figures, _ = run(tmp_path, exact_sweep(160), single_pole(5e6))
-    assert code == 0
-    assert figures["hbte_error_pct"] < 1e-4
-    assert figures["hbte_decades"] == pytest.approx(8.0, abs=1e-6)
-    assert figures["hbte_mv_per_decade"] == pytest.approx(160.0, rel=1e-6)
+    assert figures["hbte_mv_per_decade"] == pytest.approx(slope, rel=1e-6)
 
 
 def test_bend_at_high_current(tmp_path):
