@@ -45,7 +45,7 @@ still judged on the schematic here, because the core is not drawn yet.
 | Least V_DS of the input common-gate device | at least 0.1 V | 0.159 V (ss_cold) | met |
 | DC current of iout, codes 0, 3, 7 | 7 uA to 9 uA | 7.07 uA to 9.17 uA | open at ss_cold, code 0 |
 
-The last three rows are the project's own. Cutoff against code on the same run, without mismatch: 329 kHz,
+The last three rows are the project's own. Cutoff against code on the same run, without mismatch: 328 kHz,
 1.012 MHz and 1.79 MHz at codes 0, 3 and 7 at tt. Codes 0 and 7 are stretch rows, and
 code 0 runs high at tt and ff_hot (274 kHz to 375 kHz over the corners, against 187.5 kHz to
 312.5 kHz).
@@ -123,7 +123,8 @@ Bias lines are gate voltages, each defined by the unit device it biases:
 | vinref | 0.55 V, input pin level | |
 
 Repeat unit devices rather than widening them: the kit's binned models do not scale the
-current with W across bins (a W=16 nf=8 nfet carries 14% more than eight W=2 units).
+current with W across bins. In a DC operating point at tt made while rota_bias was designed, an
+nfet_01v8 W=16 nf=8 carried 14% more than eight W=2 units.
 
 ## Crossings
 
