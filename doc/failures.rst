@@ -29,7 +29,8 @@ Degenerated input mirror out of headroom
 
 Tuning unit at the wrong drain voltage
    The vtn diode sits with its drain at 0.61 V while its users sit near 0.8 V, which put I_T
-   1.1% to 1.9% high. The generator device is 1% wider, and the worst code error is 0.61% at tt.
+   1.1% to 1.9% high. The generator device was made 1% wider (worst code error 0.61% at tt), a
+   fix later replaced; see Tuning unit against uncascoded users below.
 
 Amplifier load out of headroom at ff_hot
    The degenerated load of the input amplifier lifted the load-diode node at ff_hot and left the
@@ -156,3 +157,15 @@ Start-up of 46 us
    The 30 kHz filters set a slow tail on the output after the supply ramp (46 us at tt, 51 us at
    ss_cold). With one tuning line for sinks and readout currents the loop gain no longer moves
    while the line settles, and start-up is 31 to 33 us.
+
+Benches
+-------
+
+Function parameters shadowing constants
+   A bench function with parameters named a, b and c returned the speed of light, because c is
+   an ngspice constant. The shared functions use whole-word parameter names.
+
+Loop counters lost between plots
+   The loop bench kept its counters as vectors, which belong to the plot they were made in, so
+   after switching plots the counters vanished and every run measured the same plot. Counters
+   are now variables, and a test deck checks the margin code on loops with known answers.

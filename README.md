@@ -93,7 +93,7 @@ I_r p_k, where p_k = exp((V_xk - V_vr) / (m U_T)). The sink at x_k is I_D + I_r.
 back into D_1's collector and N_1 drives D_2 through a cascoded PMOS mirror, which gives
 1 / (tau^2 s^2 + 2 tau s + 2) with tau = C m U_T / I_D. I_D is PTAT and set by the code, so
 the cutoff holds over temperature. In this kit the copy's source slope m is about 1.18, so m
-does not cancel and the capacitor is sized for C m near 20 pF.
+does not cancel, and C m is about 21.5 pF.
 
 A fixed I_B = 10 I_U (10 uA at 27 C) is added at the input and removed in the expander, so
 that D_1 and D_2 stay in class A for a full-scale tone anywhere in band, down to -40 C. The
