@@ -6,9 +6,11 @@ TEMP ?= 27
 PASSIVES ?=
 BENCHES = element element_loop loops filter_ac filter_tran filter_thd filter_noise
 CONFIG = signoff/rota_logband.toml
+BLOCK_BENCHES = bias_dc input_dc
 SIMCONFIG = build/sim/rota_logband_sim.toml
+BLOCKCONFIG = build/sim/rota_blocks_sim.toml
 
-.PHONY: all sim element test signoff crossings
+.PHONY: all sim blocks element test signoff crossings
 
 all: test
 
@@ -19,6 +21,16 @@ sim:
 	for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER), $(VDD) V, $(TEMP) C"; \
 		signoff sim $(SIMCONFIG) $$bench --corner sim || status=1; \
+	done; \
+	exit $$status
+
+# the block benches once at one point
+blocks:
+	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(BLOCKCONFIG) "$(PASSIVES)" tb/blocks.toml
+	status=0; \
+	for bench in $(BLOCK_BENCHES); do \
+		echo "== $$bench at $(CORNER), $(VDD) V, $(TEMP) C"; \
+		signoff sim $(BLOCKCONFIG) $$bench --corner sim || status=1; \
 	done; \
 	exit $$status
 

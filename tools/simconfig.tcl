@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Single-corner configuration for make sim
 
-if {$argc < 4 || $argc > 5} {
-    puts stderr "usage: simconfig.tcl PROCESS VDD TEMP OUTPUT ?PASSIVES?"
+if {$argc < 4 || $argc > 6} {
+    puts stderr "usage: simconfig.tcl PROCESS VDD TEMP OUTPUT ?PASSIVES? ?EXTRA_BENCHES?"
     exit 2
 }
-lassign $argv process vdd temp output passives_corner
+lassign $argv process vdd temp output passives_corner extra
 
 # check the point against the kit's corners
 if {$process ni {tt ss ff sf fs}} {
@@ -36,6 +36,17 @@ if {$passives_corner ne "nom"} {
 set source [open signoff/rota_logband.toml]
 set body [regsub -line {^include = .*$} [read $source] ""]
 close $source
+
+# add the block benches that sign-off does not run
+if {$extra ne ""} {
+    if {![file isfile $extra]} {
+        puts stderr "simconfig: no file $extra"
+        exit 2
+    }
+    set source [open $extra]
+    append body "\n" [read $source]
+    close $source
+}
 
 file mkdir [file dirname $output]
 set out [open $output w]
