@@ -6,11 +6,12 @@ TEMP ?= 27
 PASSIVES ?=
 BENCHES = element element_loop loops filter_ac filter_tran filter_thd filter_noise
 CONFIG = signoff/rota_logband.toml
+LAYOUT_CORNER ?= tt
 BLOCK_BENCHES = bias_dc input_dc
 SIMCONFIG = build/sim/rota_logband_sim.toml
 BLOCKCONFIG = build/sim/rota_blocks_sim.toml
 
-.PHONY: all sim blocks element test signoff crossings
+.PHONY: all sim blocks element layout lvs test signoff crossings
 
 all: test
 
@@ -38,6 +39,16 @@ blocks:
 element:
 	signoff sim $(CONFIG) element --corner tt
 
+# draw the core from the kit's generators
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rota_core.tcl < /dev/null
+
+# DRC and LVS of the drawn core, and its extraction simulated at one corner
+lvs:
+	signoff run signoff/rota_core.toml --only drc,lvs,pex
+	signoff sim signoff/rota_core.toml core_ac --corner $(LAYOUT_CORNER)
+
 test:
 	python3 -m pytest -v tests
 
@@ -50,3 +61,8 @@ crossings:
 	-$(MAKE) sim CORNER=ff VDD=1.62 TEMP=85 > build/crossing_ff_hot_low_supply.log
 	-$(MAKE) sim CORNER=ss VDD=1.8 TEMP=27 PASSIVES=low > build/crossing_ss_passives_low.log
 	-$(MAKE) sim CORNER=ff VDD=1.8 TEMP=27 PASSIVES=high > build/crossing_ff_passives_high.log
+
+# picture of the drawn core
+.PHONY: plot-layout
+plot-layout:
+	klayout -zz -rd gds=build/layout/rota_core.gds -rd png=doc/rota_core_layout.png -r layout/plot.py

@@ -17,6 +17,9 @@ let dr = db(full_scale/noise_in)
 let noise_na = noise_in*1e9
 echo "input_noise_na = $&noise_na"
 echo "dr_db = $&dr"
+* write every contributor, one column each, for the grouping script
+set wr_vecnames
+set wr_singlescale
 wrdata noise_contributions.txt all
 .endc
 .end
