@@ -4,7 +4,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 PASSIVES ?=
-BENCHES = element element_loop loops filter_ac filter_tran filter_thd filter_noise
+BENCHES = element element_loop loops filter_ac filter_tran filter_margins filter_thd filter_noise
 CONFIG = signoff/rota_logband.toml
 LAYOUT_CORNER ?= tt
 BLOCK_BENCHES = bias_dc input_dc
@@ -17,7 +17,7 @@ all: test
 
 # every bench once at one point
 sim:
-	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(SIMCONFIG) $(PASSIVES)
+	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(SIMCONFIG) "$(PASSIVES)" tb/margins.toml
 	status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER), $(VDD) V, $(TEMP) C"; \

@@ -133,3 +133,170 @@ listed in doc/failures.rst with its cause.
 - The expander's output cascode is regulated by a small amplifier against vcref, and I_B enters
   at the copy's drain. Its sense input s and the drain ed are ports, tied together at the top,
   so that this loop can be broken for measurement.
+
+Second revision
+---------------
+
+The first cut measured 42.1 dB of dynamic range at ss_cold against 54 dB. The second revision
+of the plan (changes N1 to N7) was built from the first cut's noise contributors and from trial
+runs on copies of it, and one reader who had no part in it worked cases through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At C = 50 pF the revision reaches about 53 dB at ss_cold, not 55 dB. Scaling C and I_D
+       shrinks only the sources at the state nodes, while the diodes' own shot noise, the input
+       buffer, the loop mirror and the bias block do not scale.
+     - serious
+     - The fixed sources are halved (N4). C1, C2 and I_D are sized last from measured
+       contributors, and the third revision sets them at 91 pF and 11.5 uA at code 3 (T1).
+     - Row dynamic_range (filter_noise at every corner, on the extracted core); filter_noise
+       prints its grouped contributors; doc/noise.rst records the attempt.
+   * - D2
+     - With D_1 at 7.4 uA a full-scale tone at 1.41 f_c leaves a 0.24 uA trough at ss_cold, and
+       a follower biased at 1.5 times that current cannot follow the gate there.
+     - serious
+     - D_1 sits at about 8.3 uA at ss_cold with I_B = 7 I_U and I_Y = 4 I_U sunk from D_2's
+       collector (T5). The follower's weak edge is checked at the trough (T8).
+     - Row class_a_margin, with full-scale tones at 0.9 f_c and 1.41 f_c at every corner;
+       filter_tran also prints the overload tone's frequency, its least D_1 and D_2 currents and
+       the recovery time.
+   * - D3
+     - With p_k at or below 1 the states sit at or below the rail, and at ff_hot and code 7 a
+       degenerated sink has no room at the full-scale trough.
+     - serious
+     - M_k is two copies of D_k and N_k half an element (lambda = 2), and vr rises to 0.50 V
+       with vcref kept at 0.80 V (T2, T3).
+     - Row sink_headroom (least V_DS - V_DSsat of every state sink at code 7 and full scale,
+       every corner, filter_tran).
+   * - D4
+     - Magic's generator draws cap_mim_m3_1 units of at most 30 um square, so the cutoff budget
+       and the area grow.
+     - minor
+     - C1 and C2 are 50 units of 30 um each, in the schematic and in the layout.
+     - Row cutoff (10 mismatch samples at every corner on the extracted core); core_cutoff;
+       the core's area from the drawn layout.
+   * - H1
+     - The element bench compares the HBTE and the loopless device under one copy's gate load,
+       where the two are equal from 300 nA up. Under R_2's real load the loopless device loses
+       half its bandwidth and the HBTE does not.
+     - minor
+     - The element bench is to print both bandwidths from 30 nA to 10 uA at one copy's load and
+       at R_2's load, and the datasheet is to plot them.
+     - Not built yet; listed in signoff/pending under datasheet.
+
+
+Third revision
+--------------
+
+Building N1 to N7 showed that some of the plan's numbers do not hold, so the plan was changed
+again before the circuits were finished. The changes are listed below. One reader who had no
+part in them worked cases through the specification and the changed plan by hand, checking
+single kit devices in ngspice where a number needed it, and reported the findings V1 to V7. The
+record of an earlier reading of the same changes was lost with the machine it was made on; this
+reading replaces it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - ID
+     - Change
+     - Reason
+   * - T1
+     - C1 and C2 are 50 units of cap_mim_m3_1, 30 um square (91 pF each), returned to vr.
+       I_T = (code + 1) x 1.5625 uA x T/300.15 K, I_D = 2 I_T.
+     - N6 and D4. The DAC unit was set last, from filter_ac with mismatch at every corner.
+   * - T2
+     - vr rises from 0.30 V to 0.50 V with vcref kept at 0.80 V. A new line vrg holds one
+       rail-driver unit's source at a 0.51 V reference, and the core filters it to 46 kHz.
+     - N5 and D3. Two copies alone leave the sinks short of room at ff_hot and code 7.
+   * - T3
+     - M_k is two copies of D_k's element and N_k half an element (lambda = 2).
+     - N5. x_k sits m U_T ln 2 higher at the same gain, tau and referral.
+   * - T4
+     - Four degenerated sink units a cell and two degenerated readout units a cell, all from one
+       filtered tuning line, with a readout generator behind its own filter.
+     - N1.
+   * - T5
+     - I_Y = 4 I_U sunk from D_2's collector, I_B = 7 I_U, and I_B - I_Y removed in the expander.
+     - N3 and D2.
+   * - T6
+     - The drains of M_1 and M_2 are held at vcref by regulated cascodes.
+     - The copies' drains moved with the code and put output_dc out at ss_cold.
+   * - T7
+     - Fixed sources made quieter: loop mirror, input buffer, I_B generator and the bias block's
+       reference.
+     - N4.
+   * - T8
+     - HBTE re-sized for the raised gates, follower bias tracking at about one times with a
+       floor, excess noise at most a quarter of the element's.
+     - N2 and N7.
+   * - T9
+     - Rail driver of eight units at 8 I_U with its own compensation.
+     - N7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - T7's 16 kOhm degeneration of the loop mirror leaves its input at 0.72 V at ss_cold, so
+       N_1's cascode is in triode, N_1 loses about 9% and cell 1's gain falls.
+     - serious
+     - Confirmed on the schematic (mirror input 0.74 V, N_1 11% low, iout 6.9 uA at ss_cold).
+       The degeneration is gone and the mirror is W/L 256 at L = 1; its cascode gates come from
+       a tracking diode (doc/failures.rst).
+     - Rows output_dc and function_gain at every corner; cutoff with mismatch.
+   * - V2
+     - Degenerating and gate-filtering the input buffer's signal mirror would leave the
+       common-gate device no V_DS at the full-scale peak at ss_cold.
+     - serious
+     - The signal mirror has only 3.5 kOhm of degeneration, what the headroom at ss_cold
+       allows, and no gate filter. Only the I_B generator is filtered.
+     - Row input_headroom (0.138 V least at ss_cold) and THD at every corner.
+   * - V3
+     - With the element channels at 57% of the output noise and their noise 1.6 to 1.8 times
+       2qI in this kit, 54 dB at ss_cold is out of reach at this power; the reader puts the
+       landing near 52 dB at ss_cold.
+     - serious
+     - Accepted as the analysis for the row's record. The third attempt measures 53.2 dB to
+       53.6 dB on the schematic (doc/noise.rst).
+     - Row dynamic_range, listed in signoff/pending with its best figure.
+   * - V4
+     - A 10 MHz element lag raises the peak of the input-to-D_1 gain to about 1.25, which would
+       need D_1 near 8.6 to 9.0 uA at ss_cold.
+     - minor
+     - Not changed. The least D_1 and D_2 currents at full scale at 0.9 f_c and 1.41 f_c are
+       measured at every corner and stay above 1 uA.
+     - Row class_a_margin (signoff/rota_logband_schematic.toml). A sweep of the tone from
+       0.7 f_c to 1.5 f_c was not run.
+   * - V5
+     - The cutoff was centred before T8 set the elements' crossover; a 12% rise of the
+       crossover would take ff_hot out of the row.
+     - serious
+     - The DAC unit was set after the HBTE, from filter_ac with mismatch at every corner.
+     - Row cutoff (10 mismatch samples at every corner).
+   * - V6
+     - At ss_cold and code 7 the degenerated readout diode drops 1.3 V, which squeezes the
+       generator's cascode and puts I_r 2% low.
+     - minor
+     - Confirmed (3.4% low, iout 6.6 uA). The readout units are W/L 16 with 24 kOhm.
+     - Row output_dc at code 7; filter_margins prints readout_margin_min_v.
+   * - V7
+     - The plan still calls the output copy twice R_2, which with lambda = 2 would sink 22 uA.
+     - minor
+     - The output copy is one element, twice N_2, as built.
+     - Row output_dc at codes 0, 3 and 7.

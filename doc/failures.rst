@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the circuit was designed, with its cause and
-the fix that was kept.
+Each entry is a failure met while the circuit was designed, with its cause and the fix that was
+kept. The figures come from single-bench runs (``signoff sim``) on the schematic at the corner
+named, made while the fix was tried.
 
 Input buffer and bias
 ---------------------
@@ -169,3 +170,79 @@ Loop counters lost between plots
    The loop bench kept its counters as vectors, which belong to the plot they were made in, so
    after switching plots the counters vanished and every run measured the same plot. Counters
    are now variables, and a test deck checks the margin code on loops with known answers.
+
+Third revision
+--------------
+
+Start-up spike of the first cut
+   The first cut's output spiked to 35 to 97 uA for about 2 us, 10 to 20 us after the supply
+   ramp began. Its tuning line was slow (30 kHz), so the readout loops were starved until about
+   13 us. N_1 then woke and the loop mirror railed D_2's collector before D_2's element loop was
+   up, D_2's gate overshot, and M_2 dumped charge into x_2 while its sink was still weak. x_2 and
+   the gate line of N_2 overshot by about 45 mV, so N_2 and the output copy carried up to twelve
+   times their current. The third revision replaced that circuit. Its own spike is listed below.
+
+Start-up spike of the third revision
+   At the end of the supply ramp the rail vr is still near 0 V for about 3 us, because its gate
+   line is filtered to 46 kHz, while the gates of R_2 and of the output copy are already up. The
+   output copy then sinks up to 61 uA at ss_cold (6 us after the ramp began, for about 3 us),
+   29 uA at tt and none at ff_hot (filter_tran, startup_peak_ua). The spike is not bounded. A
+   next stage must tolerate it, and the README says so.
+
+Whole filter lost at ss_cold on the raised rail
+   With vr at 0.50 V the first HBTE had no headroom at 1.62 V and -40 C (PMOS pair tail and the
+   tracking pull-up in series with a ceiling device), and the operating point did not converge.
+   The HBTE was redesigned: PMOS pair with an output cascode on vcref, follower well on vdd,
+   floor and tracking each a single PMOS from vdd, and tracking near one times.
+
+Slow HBTE servo
+   To bring the HBTE's excess noise under a quarter of its element's, its amplifier tail was cut
+   to 35 nA behind 3.6 pF of feed capacitance. The servo zero fell near 20 kHz, so the collector
+   followed 0.93 of the gate swing at 100 kHz. Through the element's DIBL that set THD at
+   -39.6 dBc at ss_cold, and start-up took 60 us at ss_cold. A 0.28 uA tail behind one 1.8 pF
+   feed capacitor gives -44.4 dBc, and the HBTE's excess noise stays at 6% of the output noise
+   power at ss_cold.
+
+Loop mirror input crushed at ss_cold
+   With 16 kOhm of source degeneration and L = 4, the loop mirror's input sat at 0.74 V at
+   ss_cold, so N_1's cascode was in triode and N_1's drain fell 85 mV under its collector.
+   Cell 1 lost 11% of its gain and iout fell to 6.9 uA. The mirror is now W/L 256 with L = 1 and
+   no degeneration, which puts its input at 0.99 V.
+
+Loop mirror cascode out of room at ff_hot
+   Without degeneration the mirror's V_SG is only 0.22 V at ff_hot, and with its cascodes on vcp
+   the diode-side cascode had no V_SD, so the mirror copied 6% high. The cascode gates now come
+   from a narrow PMOS diode at I_U, which tracks the cascode's own V_SG. The error is 4.7% at
+   ff_hot and 1% at ss_cold, and N_1's cascode is sized so that iout stays centred over the
+   corners.
+
+Copy drains offset from vcref
+   The regulated cascodes of M_1, M_2 and the output copy had PMOS loads of L = 1 with their
+   output near vdd, which put the copies' drains 13 mV under the collectors at ss_cold and
+   moved the cell gains by about 1%. The loads are now L = 4, and the offset is 7 mV or less.
+
+Readout generator out of headroom at code 7
+   At code 7 and ss_cold the degenerated readout diode (W = 16, L = 4, 31 kOhm) dropped 1.35 V at
+   10 uA, which left the generator's cascode 9 mV of V_DS and put I_r 3.4% low; iout fell to
+   6.6 uA. The readout units are W/L 16 with 24 kOhm.
+
+Sinks out of headroom at ff_hot, code 7
+   When I_T rose by 17% to centre the cutoff, the sinks (W = 32, L = 4, 17 kOhm) were left with
+   -2 mV of V_DS - V_DSsat at the full-scale trough at ff_hot and code 7. The sinks are now
+   W = 64 with 14 kOhm.
+
+Rail reference held back by the vinref filter
+   The rail reference was tapped from the vinref divider, which the 14.6 pF vinref filter in
+   rota_input loads for about 30 us after power-up, so the rail came up last and start-up took
+   50.3 us at ss_cold. The rail reference has its own high-impedance divider, and the rail
+   amplifier has four tail units.
+
+Rail gate noise
+   The rail amplifier's noise on vrg (170 uV rms from 1 kHz to 1 MHz) reached the output through
+   vr. The 46 kHz filter on vrg inside the core halved the bias group's output noise.
+
+Cutoff at code 0
+   The first cut ran 10% to 50% high at code 0 (274 kHz to 375 kHz over the corners) with I_D at
+   0.58 uA. The cause was not isolated before the third revision raised I_D fivefold. The third
+   revision measures 207 kHz to 274 kHz at code 0 (row cutoff_code0).
+

@@ -65,9 +65,16 @@ XMzd_feed1 zero_drift vcp zd_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.1
 * so vinref stays within 1.5 mV. Its noise is filtered in rota_input, not here, so that the line
 * starts within 10 us.
 XMzd_diode zero_drift zero_drift vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.044 as=1.044 pd=8.36 ps=8.36 $ drift-free near 0.76 V at about 1.3 uA
-XRdiv_top zero_drift vinref vss sky130_fd_pr__res_high_po_0p35 l=308.7 $ vinref 2 mV under 0.55 V, for the input amplifier's offset
-XRdiv_mid vinref rail_reference vss sky130_fd_pr__res_high_po_0p35 l=55.5 $ rail reference 0.51 V, the replica lands at 0.50 V
-XRdiv_bottom rail_reference vss vss sky130_fd_pr__res_high_po_0p35 l=755.8 $ divider current about 0.7 uA
+XRdiv_top zero_drift vinref vss sky130_fd_pr__res_high_po_0p35 l=343.0 $ vinref 2 mV under 0.55 V, for the input amplifier's offset
+XRdiv_bottom vinref vss vss sky130_fd_pr__res_high_po_0p35 l=901.4 $ divider current about 0.6 uA
+
+* divide the zero-drift level to the rail reference on its own
+* The vinref filter in rota_input loads the divider above for about 30 us after power-up, so
+* the rail reference has a divider of its own. It takes a tenth of the zero-drift current, and
+* the divider above nine tenths, so the diode current is that of one divider.
+XRrail_top zero_drift rail_reference vss sky130_fd_pr__res_high_po_0p35 l=3655 $ rail reference 0.51 V, the replica lands at 0.50 V
+XRrail_bottom rail_reference vss vss sky130_fd_pr__res_high_po_0p35 l=7545 $ 11.2 MOhm, about 70 nA
+
 XCzd zero_drift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF
 XCin vinref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF
 
@@ -76,7 +83,12 @@ XCin vinref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF
 * only to measure the loop.
 XMrg_replica vdd vrg rg_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ rail driver unit
 XMrg_sink rg_source vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ vbn unit, I_U
-XMota_tail ota_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ vbp unit
+* Four tail units let vrg slew over the core's rail filter within a few microseconds of the
+* supply ramp. With one unit the rail came up last, 40 us after the ramp at ss_cold.
+XMota_tail0 ota_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ vbp unit
+XMota_tail1 ota_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ vbp unit
+XMota_tail2 ota_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ vbp unit
+XMota_tail3 ota_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ vbp unit
 XMota_reference ota_mirror rail_reference ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ narrow, so the tail clears vrg
 XMota_sense vrg rg_sense ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ matches the reference side
 XMota_load_diode ota_mirror ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ long load
@@ -114,40 +126,42 @@ XMdac2_cascode dac2_top ref_cascode dac2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=
 XMdac2_switch tune_diode code2 dac2_top vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long, low leakage when off
 Cw_dac tune_diode vss 20f $ wire estimate, DAC sum across the array
 
-* mirror the sum 23:4 into itn
+* mirror the sum 25:4 into itn
 * Each unit's cascode is 16 times wider and shares its gate line, so the unit keeps about 0.1 V
 * of V_SD at every code and corner. Both sides repeat the same unit, cascode and resistor, so the
 * ratio is set by counts alone.
-XRtune_diode0 vdd tune_diode_r0 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode1 tune_diode_r0 tune_diode_r1 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode2 tune_diode_r1 tune_diode_r2 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode3 tune_diode_r2 tune_diode_r3 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode4 tune_diode_r3 tune_diode_r4 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode5 tune_diode_r4 tune_diode_r5 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode6 tune_diode_r5 tune_diode_r6 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode7 tune_diode_r6 tune_diode_r7 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode8 tune_diode_r7 tune_diode_r8 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode9 tune_diode_r8 tune_diode_r9 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode10 tune_diode_r9 tune_diode_r10 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode11 tune_diode_r10 tune_diode_r11 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode12 tune_diode_r11 tune_diode_r12 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode13 tune_diode_r12 tune_diode_r13 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode14 tune_diode_r13 tune_diode_r14 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode15 tune_diode_r14 tune_diode_r15 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode16 tune_diode_r15 tune_diode_r16 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode17 tune_diode_r16 tune_diode_r17 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode18 tune_diode_r17 tune_diode_r18 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode19 tune_diode_r18 tune_diode_r19 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode20 tune_diode_r19 tune_diode_r20 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode21 tune_diode_r20 tune_diode_r21 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XRtune_diode22 tune_diode_r21 tune_diode_source vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 23 against 4 on the output
-XMtune_diode0 tune_diode_mid0 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/23
+XRtune_diode0 vdd tune_diode_r0 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode1 tune_diode_r0 tune_diode_r1 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode2 tune_diode_r1 tune_diode_r2 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode3 tune_diode_r2 tune_diode_r3 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode4 tune_diode_r3 tune_diode_r4 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode5 tune_diode_r4 tune_diode_r5 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode6 tune_diode_r5 tune_diode_r6 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode7 tune_diode_r6 tune_diode_r7 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode8 tune_diode_r7 tune_diode_r8 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode9 tune_diode_r8 tune_diode_r9 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode10 tune_diode_r9 tune_diode_r10 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode11 tune_diode_r10 tune_diode_r11 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode12 tune_diode_r11 tune_diode_r12 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode13 tune_diode_r12 tune_diode_r13 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode14 tune_diode_r13 tune_diode_r14 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode15 tune_diode_r14 tune_diode_r15 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode16 tune_diode_r15 tune_diode_r16 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode17 tune_diode_r16 tune_diode_r17 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode18 tune_diode_r17 tune_diode_r18 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode19 tune_diode_r18 tune_diode_r19 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode20 tune_diode_r19 tune_diode_r20 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode21 tune_diode_r20 tune_diode_r21 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode22 tune_diode_r21 tune_diode_r22 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode23 tune_diode_r22 tune_diode_r23 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XRtune_diode24 tune_diode_r23 tune_diode_source vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
+XMtune_diode0 tune_diode_mid0 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
 XMtune_diode_cascode0 tune_diode tune_diode tune_diode_mid0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
-XMtune_diode1 tune_diode_mid1 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/23
+XMtune_diode1 tune_diode_mid1 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
 XMtune_diode_cascode1 tune_diode tune_diode tune_diode_mid1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
-XMtune_diode2 tune_diode_mid2 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/23
+XMtune_diode2 tune_diode_mid2 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
 XMtune_diode_cascode2 tune_diode tune_diode tune_diode_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
-XMtune_diode3 tune_diode_mid3 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/23
+XMtune_diode3 tune_diode_mid3 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
 XMtune_diode_cascode3 tune_diode tune_diode tune_diode_mid3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
 
 * filter the gate line of the output units
@@ -157,10 +171,10 @@ XCtune0 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.
 XCtune1 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gate capacitor, 3.4 pF
 
 * source I_T into itn
-XRtune0 vdd tune_r0 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.15 V at code 7
-XRtune1 tune_r0 tune_r1 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.15 V at code 7
-XRtune2 tune_r1 tune_r2 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.15 V at code 7
-XRtune3 tune_r2 tune_source vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.15 V at code 7
+XRtune0 vdd tune_r0 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
+XRtune1 tune_r0 tune_r1 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
+XRtune2 tune_r1 tune_r2 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
+XRtune3 tune_r2 tune_source vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
 XMtune0 tune_mid0 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
 XMtune_cascode0 itn tune_diode tune_mid0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 XMtune1 tune_mid1 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
@@ -207,5 +221,9 @@ XMtune21 tune_mid21 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=
 XMtune_cascode21 itn tune_diode tune_mid21 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 XMtune22 tune_mid22 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
 XMtune_cascode22 itn tune_diode tune_mid22 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune23 tune_mid23 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode23 itn tune_diode tune_mid23 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune24 tune_mid24 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode24 itn tune_diode tune_mid24 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 Cw_itn itn vss 30f $ wire estimate, pin to the core
 .ends rota_bias

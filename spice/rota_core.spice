@@ -5,8 +5,8 @@
 * The bias block sources I_T = I_D/2 into itn. The lvt cascode on vrg puts the diode's
 * drain at the rail level, where the sinks' drains sit.
 XtuneC itn vrgf tune_d vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica density of the rail driver, source near 0.5 V
-XtuneD tune_d itn tune_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XtuneR tune_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration, 0.1 V at code 3
+XtuneD tune_d itn tune_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XtuneR tune_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration, 0.08 V at code 3
 
 * tuning line filter, about 50 kHz
 * The sinks and the readout generator share this line, so its noise and the generator's
@@ -22,11 +22,11 @@ XtuneCf vss vtnf vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80
 * readout generator
 * One sink unit on the filtered line feeds a degenerated PMOS diode, whose filtered line
 * sets the readout units of both cells.
-XreadG read_gc vtnf read_gs vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XreadGR read_gs vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
+XreadG read_gc vtnf read_gs vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XreadGR read_gs vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
 XreadGC read_p vrgf read_gc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drain at the rail level, as the sinks
-XreadD read_p read_p read_ds vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ readout unit
-XreadDR vdd read_ds vss sky130_fd_pr__res_high_po_0p35 l=31 $ readout unit degeneration, 0.18 V at code 3
+XreadD read_p read_p read_ds vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48 $ readout unit, W/L 16 keeps vtpf clear of the generator cascode at code 7 and -40 C
+XreadDR vdd read_ds vss sky130_fd_pr__res_high_po_0p35 l=24 $ readout unit degeneration, 0.13 V at code 3
 XreadF read_p vtpf vss sky130_fd_pr__res_high_po_0p35 l=80 $ 80 kOhm, about 50 kHz
 XreadCa vdd vtpf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitor to vdd, about 6 pF
 XreadCb vdd vtpf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitor to vdd, about 6 pF
@@ -47,31 +47,31 @@ XM1b m1d gd1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55
 XM1c vdd m1g m1d vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=126.9 ps=126.9 $ wide, so its gate stays below 1.5 V at 18 uA and -40 C
 XM1ar m1ar vcref m1at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pair, lvt leaves the tail room
 XM1as m1g m1s m1at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pair, sense side
-XM1ald m1ar m1ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load
-XM1alo m1g m1ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load
+XM1ald m1ar m1ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load, long so that the offset stays small with the output near vdd
+XM1alo m1g m1ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load, long so that the offset stays small with the output near vdd
 XM1at m1at vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ vbn unit, 1 uA tail
 XM1acc m1g vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, dominant pole at the cascode gate, enough at code 0 and -40 C
 
 * cell 1 readout diode and its source
 XR1 cr1 cr1 gr1 x1 vbn vcref vdd vss rota_hbte
-XRead1a cr1 vtpf read1a_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ readout unit
-XRead1aR vdd read1a_s vss sky130_fd_pr__res_high_po_0p35 l=31 $ readout unit degeneration
-XRead1b cr1 vtpf read1b_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ readout unit
-XRead1bR vdd read1b_s vss sky130_fd_pr__res_high_po_0p35 l=31 $ readout unit degeneration
+XRead1a cr1 vtpf read1a_s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48 $ readout unit, W/L 16 keeps vtpf clear of the generator cascode at code 7 and -40 C
+XRead1aR vdd read1a_s vss sky130_fd_pr__res_high_po_0p35 l=24 $ readout unit degeneration
+XRead1b cr1 vtpf read1b_s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48 $ readout unit, W/L 16 keeps vtpf clear of the generator cascode at code 7 and -40 C
+XRead1bR vdd read1b_s vss sky130_fd_pr__res_high_po_0p35 l=24 $ readout unit degeneration
 
 * cell 1 state sink, I_D + I_r
-XSink1a x1 vtnf sink1a_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink1aR sink1a_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
-XSink1b x1 vtnf sink1b_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink1bR sink1b_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
-XSink1c x1 vtnf sink1c_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink1cR sink1c_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
-XSink1d x1 vtnf sink1d_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink1dR sink1d_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
+XSink1a x1 vtnf sink1a_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink1aR sink1a_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
+XSink1b x1 vtnf sink1b_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink1bR sink1b_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
+XSink1c x1 vtnf sink1c_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink1cR sink1c_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
+XSink1d x1 vtnf sink1d_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink1dR sink1d_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
 
 * cell 1 output copy into the loop mirror
 XN1 n1d gr1 vr vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.25 nf=18 ad=26.1 as=29.0 pd=185.2 ps=205.8 $ half the element, so x1 sits m U_T ln 2 higher at the same gain
-XN1c mi vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ vcn unit at 8 uA
+XN1c mi vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the vcn diode density, so n1d sits 10 to 25 mV under vcref and iout stays centred in 7 to 9 uA over the corners
 
 * cell 1 state capacitor, 50 units of 30 um
 * The capacitors return to vr, so rail noise moves x1 with the emitters.
@@ -138,27 +138,27 @@ XM2b m2d gd2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55
 XM2c vdd m2g m2d vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=126.9 ps=126.9 $ wide, so its gate stays below 1.5 V at 18 uA and -40 C
 XM2ar m2ar vcref m2at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pair, lvt leaves the tail room
 XM2as m2g m2s m2at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pair, sense side
-XM2ald m2ar m2ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load
-XM2alo m2g m2ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load
+XM2ald m2ar m2ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load, long so that the offset stays small with the output near vdd
+XM2alo m2g m2ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load, long so that the offset stays small with the output near vdd
 XM2at m2at vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ vbn unit, 1 uA tail
 XM2acc m2g vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, dominant pole at the cascode gate, enough at code 0 and -40 C
 
 * cell 2 readout diode and its source
 XR2 cr2 cr2 gr2 x2 vbn vcref vdd vss rota_hbte
-XRead2a cr2 vtpf read2a_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ readout unit
-XRead2aR vdd read2a_s vss sky130_fd_pr__res_high_po_0p35 l=31 $ readout unit degeneration
-XRead2b cr2 vtpf read2b_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ readout unit
-XRead2bR vdd read2b_s vss sky130_fd_pr__res_high_po_0p35 l=31 $ readout unit degeneration
+XRead2a cr2 vtpf read2a_s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48 $ readout unit, W/L 16 keeps vtpf clear of the generator cascode at code 7 and -40 C
+XRead2aR vdd read2a_s vss sky130_fd_pr__res_high_po_0p35 l=24 $ readout unit degeneration
+XRead2b cr2 vtpf read2b_s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48 $ readout unit, W/L 16 keeps vtpf clear of the generator cascode at code 7 and -40 C
+XRead2bR vdd read2b_s vss sky130_fd_pr__res_high_po_0p35 l=24 $ readout unit degeneration
 
 * cell 2 state sink, I_D + I_r
-XSink2a x2 vtnf sink2a_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink2aR sink2a_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
-XSink2b x2 vtnf sink2b_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink2bR sink2b_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
-XSink2c x2 vtnf sink2c_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink2cR sink2c_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
-XSink2d x2 vtnf sink2d_s vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sink unit
-XSink2dR sink2d_s vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ sink unit degeneration
+XSink2a x2 vtnf sink2a_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink2aR sink2a_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
+XSink2b x2 vtnf sink2b_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink2bR sink2b_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
+XSink2c x2 vtnf sink2c_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink2cR sink2c_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
+XSink2d x2 vtnf sink2d_s vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ sink unit
+XSink2dR sink2d_s vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ sink unit degeneration
 
 * cell 2 feedback copy
 * N2 has no cascode, because D1's loop holds its drain at vcref.
@@ -218,14 +218,19 @@ XC2_48 x2 vr sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit
 XC2_49 x2 vr sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit
 
 * loop mirror from N1 into D2
-* Degeneration of 0.15 V keeps the mirror's own noise near a third of shot noise and still
-* leaves mi high enough for N1's cascode at 1.62 V and -40 C.
-XloopA loopa_m mi loopa_s vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=4 nf=32 ad=74.2 as=74.2 pd=549 ps=549 $ W/L 64 keeps mi high at ss_cold
-XloopAR vdd loopa_s vss sky130_fd_pr__res_high_po_0p35 l=16 $ 0.15 V at 9.4 uA
-XloopAC mi vcp loopa_m vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=147 ps=147 $ half the unit density leaves this cascode some V_SD at ff_hot
-XloopB loopb_m mi loopb_s vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=4 nf=32 ad=74.2 as=74.2 pd=549 ps=549 $ matches XloopA
-XloopBR vdd loopb_s vss sky130_fd_pr__res_high_po_0p35 l=16 $ matches XloopAR
-XloopBC c2 vcp loopb_m vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=147 ps=147 $ matches XloopAC
+* L 1 and no source degeneration keep mi high enough for N1's cascode at the full-scale peak
+* at 1.62 V and -40 C, where the mirror gate sits near 0.96 V.
+XloopA loopa_m mi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.2 as=74.2 pd=549 ps=549 $ W/L 256 keeps mi high at ss_cold
+XloopAC mi loop_cg loopa_m vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=147 ps=147 $ a quarter of the mirror W/L
+XloopB loopb_m mi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.2 as=74.2 pd=549 ps=549 $ matches XloopA
+XloopBC c2 loop_cg loopb_m vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=147 ps=147 $ a quarter of the mirror W/L
+
+* loop mirror cascode gate
+* The mirror's V_SG runs from 0.22 V at ff_hot to 0.66 V at ss_cold, which no fixed cascode
+* gate fits. A narrow diode at I_U sits about 0.1 V above the cascode's own V_SG at every
+* corner, so the mirror devices keep about 0.1 V of V_SD.
+XloopG loop_cg loop_cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ sets the mirror V_SD near 0.1 V
+XloopGS loop_cg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ vbn unit, I_U
 
 * I_Y out of D2's collector
 * Four vbp units feed a degenerated diode whose filtered gate sets four degenerated sinks,

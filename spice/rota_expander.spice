@@ -23,8 +23,8 @@ XPsR vdd pss vss sky130_fd_pr__res_high_po_0p35 l=100 $ copy of the degeneration
 XEc iout rg ed vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ weak inversion at 11 uA keeps rg near 1.2 V
 XAr ar vcref at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pair, lvt leaves the tail 0.4 V
 XAs rg s at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pair, sense side drives rg down as ed rises
-XAld ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load
-XAlo rg ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load
+XAld ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load, long so that the offset stays small with rg near vdd
+XAlo rg ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror load, long so that the offset stays small with rg near vdd
 XAt at vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ vbn unit, 1 uA tail
 XAc rg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF sets the loop's dominant pole at rg
 

@@ -25,7 +25,7 @@ Brg vdd vrg I = 1u*(temper+273.15)/300.15
 Xrg vrg vrg rail_source 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning current I_T = I_D/2
-Bitn vdd itn I = {(code+1)*1.4375u}*(temper+273.15)/300.15
+Bitn vdd itn I = {(code+1)*1.5625u}*(temper+273.15)/300.15
 
 * input current I_IN + I_B, small signal on top
 Bin vdd in I = 8u+{bias_units}*1u*(temper+273.15)/300.15
@@ -43,18 +43,11 @@ Vcopy next_copy 0 0.9
 .control
 set num_threads=1
 
-* print the DC currents and levels of the cells
+* print the output current and the rail
+* Only nets are read, because the extraction renumbers the core's devices.
 op
-let d1_ua = 1e6*@m.xcore.xd1.xelement.msky130_fd_pr__nfet_01v8_lvt[id]
-let d2_ua = 1e6*@m.xcore.xd2.xelement.msky130_fd_pr__nfet_01v8_lvt[id]
-let r1_ua = 1e6*@m.xcore.xr1.xelement.msky130_fd_pr__nfet_01v8_lvt[id]
-let n2_ua = 1e6*@m.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[id]
 let iout_dc_ua = 1e6*i(vout)
 let vr_v = v(vr)
-echo "core_d1_ua = $&d1_ua"
-echo "core_d2_ua = $&d2_ua"
-echo "core_r1_ua = $&r1_ua"
-echo "core_n2_ua = $&n2_ua"
 echo "core_iout_dc_ua = $&iout_dc_ua"
 echo "core_vr_v = $&vr_v"
 

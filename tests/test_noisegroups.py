@@ -23,7 +23,9 @@ DEVICES = {
     f"inoise_total.m.xdut.xinput.xmcg.{NFET}": ("input", 7e-9),
     f"inoise_total.m.xdut.xbias.xmref.{NFET}": ("bias", 8e-9),
     "inoise_total_r.xref.rout": ("bias", 0.5e-9),
-    f"inoise_total.m.xdut.xcore.xrailf.{NFET}": ("other", 9e-9),
+    f"inoise_total.m.xdut.xcore.xrailf.{NFET}": ("core", 9e-9),
+    f"inoise_total.m.xdut.xcore.x17.{NFET}": ("core", 2e-9),
+    f"inoise_total.m.xdut.xexpander.xsource.{NFET}": ("other", 3e-9),
 }
 
 # parts of a device that must not be counted again

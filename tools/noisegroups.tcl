@@ -2,12 +2,14 @@
 # Grouped noise contributors of filter_noise
 
 # groups in the order they are tried, matched against the device path
+# The drawn core's extraction renumbers its devices, so there every core device falls in core.
 set groups {
     elements    {^xdut\.xcore\.x[dr][12]\.xelement\. ^xdut\.xcore\.xm[12][ab]\. ^xdut\.xcore\.xn[12]\. ^xdut\.xexpander\.xe\.}
     hbte_excess {^xdut\.xcore\.x[dr][12]\.}
     readout     {^xdut\.xcore\.xread}
     sinks       {^xdut\.xcore\.xsink ^xdut\.xcore\.xtune}
     loop_mirror {^xdut\.xcore\.xloop}
+    core        {^xdut\.xcore\.}
     input       {^xdut\.xinput\.}
     bias        {^xdut\.xbias\. ^xref\.}
     other       {.}

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # Single-corner configuration for make sim
 
-if {$argc < 4 || $argc > 6} {
-    puts stderr "usage: simconfig.tcl PROCESS VDD TEMP OUTPUT ?PASSIVES? ?EXTRA_BENCHES?"
+if {$argc < 4} {
+    puts stderr "usage: simconfig.tcl PROCESS VDD TEMP OUTPUT ?PASSIVES? ?EXTRA_BENCHES ...?"
     exit 2
 }
-lassign $argv process vdd temp output passives_corner extra
+lassign $argv process vdd temp output passives_corner
+set extras [lrange $argv 5 end]
 
 # check the point against the kit's corners
 if {$process ni {tt ss ff sf fs}} {
@@ -38,7 +39,7 @@ set body [regsub -line {^include = .*$} [read $source] ""]
 close $source
 
 # add the block benches that sign-off does not run
-if {$extra ne ""} {
+foreach extra $extras {
     if {![file isfile $extra]} {
         puts stderr "simconfig: no file $extra"
         exit 2
