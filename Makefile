@@ -1,5 +1,6 @@
 # rota-logband
 
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
@@ -40,9 +41,12 @@ element:
 	signoff sim $(CONFIG) element --corner tt
 
 # draw the core from the kit's generators
+# Magic exits 0 on a script error, so the old GDS is removed first and its absence fails the target.
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/rota_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rota_core.tcl < /dev/null
+	test -f build/layout/rota_core.gds
 
 # DRC and LVS of the drawn core, and its extraction simulated at one corner
 lvs:

@@ -101,10 +101,12 @@ Second review
        kind models judges schematics, and the planned analog configuration had one row on the
        core alone.
      - serious
-     - Not built yet. When the core is drawn, its analog configuration places the extracted core
-       in the top level and runs filter_ac with mismatch, filter_thd and filter_noise at every
-       corner against the same limits.
-     - Listed in signoff/pending under layout.
+     - The core is drawn. signoff/rota_logband.toml gives rota_core its layout key, so every
+       bench of the whole filter, filter_ac with mismatch, filter_thd and filter_noise among
+       them, runs on the extracted core inside the schematic top level at every corner, and
+       signoff/rota_core.toml judges the drawn core alone.
+     - Rows cutoff, thd and dynamic_range in signoff/rota_logband.toml; core_cutoff and the
+       layout fault in signoff/rota_core.toml.
    * - S3
      - An I_B removal sink at the output adds I_B instead of removing it, so iout would draw
        about 24 uA instead of 8 uA.

@@ -80,8 +80,8 @@ regulated), grouped by device:
 Attempts
 --------
 
-The row is open. The figures below come from ``signoff run signoff/rota_logband.toml`` on the
-schematic.
+The row is open after three recorded attempts. The figures of the first two come from
+``signoff run signoff/rota_logband.toml`` on the schematic of the first cut.
 
 #. First whole circuit: 42.4 dB at ss_cold, 42.5 dB at tt, 42.9 dB at ff_hot. The largest terms were the
    thermal noise of the 0.93 MOhm tuning-line filter resistors (their kT/C moved I_D and I_r
@@ -92,8 +92,98 @@ schematic.
    43.4 dB at ff_hot (42.8 dB at tt in the last sign-off run, after the expander's change). The same change raised I_B from 8 I_U to 10 I_U for class A at -40 C,
    which lowers the modulation index in the core by 1 dB.
 
-Reaching 54 dB needs about 11 dB more. The gain-setting currents would have to be made
-correlated at the device level or much quieter than shot noise, and the core's DC would have to
-fall relative to the signal (for example, a fixed current taken out ahead of D_2, as the second
-review suggested), or C and I_D would have to rise together. Each of these changes the
-architecture, so it is left for a reviewed change of the plan.
+At the end of the second attempt, reaching 54 dB needed about 11 dB more. The gain-setting
+currents had to be made quieter than shot noise, the core's DC had to fall relative to the
+signal, and C and I_D had to rise together. Each of these changed the architecture, so they went
+into a reviewed change of the plan (doc/design_review.rst, second and third revisions).
+
+#. Third attempt, the third revision (T1 to T9): C1 = C2 = 91 pF from 50 units of 30 um each,
+   I_D = 2 (code + 1) x 1.5625 uA x T/300.15 K, two copies in M_k and half an element in N_k, vr
+   at 0.50 V, four degenerated sinks and two degenerated readout units a cell on one filtered
+   tuning line, I_Y = 4 I_U sunk from D_2's collector with I_B = 7 I_U, a quieter bias block and
+   input buffer, and an HBTE whose excess noise is a fraction of its element's. On the schematic:
+   53.07 dB at ss_cold, 53.20 dB at tt and 52.85 dB at ff_hot, at 342 uW at tt. With the drawn
+   core's extraction in the top level (``signoff run signoff/rota_logband.toml``): 53.00 dB at
+   ss_cold, 53.12 dB at tt and 52.76 dB at ff_hot.
+
+Contributions to the input-referred noise from 1 kHz to 1 MHz in the third attempt, grouped by
+``tools/noisegroups.tcl`` from the filter_noise deck of ``signoff run
+signoff/rota_logband.toml --only spec`` on the schematic, code 3 (nA rms and share of the noise
+power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Element channels (D, M, R, N and the output copy)
+     - 7.30 (54%)
+     - 7.68 (58%)
+     - 7.23 (49%)
+   * - HBTE amplifier, follower and tracking
+     - 2.84 (8.2%)
+     - 2.53 (6.3%)
+     - 3.35 (10.5%)
+   * - Readout units and generator
+     - 3.48 (12.3%)
+     - 3.68 (13.4%)
+     - 3.57 (12.0%)
+   * - State sinks and tuning diode
+     - 2.19 (4.9%)
+     - 2.22 (4.9%)
+     - 2.28 (4.9%)
+   * - Loop mirror
+     - 2.35 (5.6%)
+     - 2.17 (4.7%)
+     - 2.57 (6.2%)
+   * - Rest of the core (rail driver, copy cascodes, I_Y)
+     - 1.04 (1.1%)
+     - 1.09 (1.2%)
+     - 1.09 (1.1%)
+   * - Input buffer
+     - 2.52 (6.5%)
+     - 2.27 (5.1%)
+     - 2.73 (7.0%)
+   * - Bias block
+     - 2.43 (6.0%)
+     - 2.32 (5.3%)
+     - 2.89 (7.9%)
+   * - Expander and the rest
+     - 0.95 (0.9%)
+     - 0.90 (0.8%)
+     - 1.09 (1.1%)
+   * - Total
+     - 9.90
+     - 10.05
+     - 10.31
+
+Why the row stays open
+----------------------
+
+The element channels are half of the noise power or more at every corner. In this kit the
+channel noise of the element device in weak inversion is 1.6 to 1.8 times 2qI at L = 0.25,
+0.5 and 1 um, above the shot-noise value that the plan's fit (noise^2 = 173/s + 50 nA^2)
+assumed. The elements' share does not fall with C and I_D, because most of it is the diodes'
+and copies' own noise at their DC, which the class-A bias sets. With every other group at zero
+the elements alone would give 55.4 dB at ss_cold, and the other groups cost 2.3 dB between
+them. Reaching 54 dB at every corner on the schematic would need about 1.2 dB more,
+about a quarter less noise power, which at this power would have to come out of the readout,
+bias, input and loop-mirror groups together. By the plan's fit, doubling C and I_D once
+more (s near 10) would gain about 1 dB and would add about 150 uW of sink and readout current,
+far beyond the 360 uW of the specification.
+
+The HBTE's excess noise is 6% to 10.5% of the output noise power, at most a fifth of the element
+channels'. On its own bench (element_noise, run alone with ``signoff sim`` at tt; sign-off does not run it,
+because no row reads it) the excess is 0.20 of the element's channel noise at 10 uA but 0.87 at
+1 uA, above the quarter that the second revision set. The amplifier's tail
+was raised to 0.28 uA, four times what that quarter allows at 1 uA, because a slower servo let
+the collector follow the gate at 100 kHz, which set THD at -39.6 dBc at ss_cold and start-up at
+60 us (doc/failures.rst). The elements run at 5 to 12 uA at the default code, where the excess
+is small.
+
+The analysis for an out-of-reach record rests on these three attempts, the trial runs and the
+fit in the plan, the third revision's review (V3), and the table above. Only the owner of the
+locked limits can mark the row out of reach; until then it stays in signoff/pending with its
+best figure.

@@ -6,29 +6,31 @@ set size {
     element        {w 10 l 0.25 nf 36}
     copy           {w 10 l 0.25 nf 36}
     output_copy    {w 10 l 0.25 nf 18}
-    sink           {w 32 l 4}
-    sink_r         {l 17 nx 1}
-    readout        {w 16 l 4}
-    readout_r      {l 31 nx 2}
+    sink           {w 32 l 4 nf 2}
+    sink_r         {l 14 nx 1}
+    readout        {w 16 l 4 nf 4}
+    readout_r      {l 24 nx 2}
     state_c        {w 30 columns 20 rows 5}
     copy_cascode   {w 10 l 0.5 nf 6}
     amp_pair       {w 4 l 1}
-    amp_load       {w 2 l 1}
+    amp_load       {w 2 l 4}
     amp_tail       {w 2 l 4}
     amp_c          {w 11.2}
-    loop           {w 8 l 4 nf 32}
+    loop           {w 8 l 1 nf 32}
     loop_cascode   {w 4 l 1 nf 16}
-    loop_r         {l 16}
+    loop_gate      {w 8 l 4}
+    loop_bias      {w 2 l 4}
     level_cascode  {w 8 l 0.5}
-    n1_cascode     {w 10 l 0.5}
+    n1_cascode     {w 12 l 0.5}
     filter_r       {l 80 nx 4}
-    gate_c         {w 40 l 20 tune 6 read 6 iy 2}
+    gate_c         {w 40 l 20 tune 6 read 6 iy 2 rail 2}
     source         {w 4 l 4}
     source_cascode {w 4 l 1}
     iy             {units 4}
     iy_sink        {w 4 l 4}
     iy_r           {l 75 nx 3}
     iy_filter      {l 450 nx 18}
+    rail_filter    {l 300 nx 12}
     follower       {w 8 l 0.5 units 8}
     shunt          {w 4 l 0.5 nf 2}
     rail_cx        {w 7}
@@ -39,30 +41,26 @@ set size {
 # element drive: name, model, W, L, fingers and the nets on A B G (A the even strips, or
 # the left one of a single finger); c s g e vbn vcref vdd vss are ports, the rest its own
 set drive {
-    ref_n    nfet_01v8     1    4    1  {pbias vss vbn}
-    ref_p    pfet_01v8_lvt 2    4    1  {pbias vdd pbias}
-    tail     pfet_01v8_lvt 0.5  4    1  {tail vdd pbias}
-    floor    pfet_01v8_lvt 4    4    1  {g vdd pbias}
-    pair_s   pfet_01v8_lvt 4    1    1  {load tail s}
-    pair_r   pfet_01v8_lvt 4    1    1  {amp tail vcref}
-    load_d   nfet_01v8_lvt 2    1    1  {load vss load}
-    load_o   nfet_01v8_lvt 2    1    1  {amp vss load}
+    ref_n    nfet_01v8     2    16   1  {pbias vss vbn}
+    ref_p    pfet_01v8_lvt 1    4    1  {pbias vdd pbias}
+    tail     pfet_01v8_lvt 4    16   1  {tail vdd pbias}
+    floor    pfet_01v8_lvt 2    4    1  {g vdd pbias}
+    pair_s   pfet_01v8_lvt 16   8    1  {load tail s}
+    pair_r   pfet_01v8_lvt 16   8    1  {amp tail vcref}
+    load_d   nfet_01v8_lvt 2    4    1  {load vss load}
+    load_o   nfet_01v8_lvt 2    4    1  {fold vss load}
+    cascode  nfet_01v8_lvt 1    1    1  {amp fold vcref}
     follow   pfet_01v8_lvt 20   0.35 16 {g vss amp}
-    replica  nfet_01v8_lvt 10   0.25 1  {track e g}
-    ceil_d   pfet_01v8_lvt 3.81 4    1  {track_top vdd pbias}
-    track_d  pfet_01v8_lvt 2    2    1  {track track_top track}
-    ceil     pfet_01v8_lvt 20   4    20 {vdd ceiling pbias}
-    track_s  pfet_01v8_lvt 21   2    10 {ceiling g track_filtered}
-    ceil_r   pfet_01v8_lvt 3.81 4    1  {return_top vdd pbias}
-    return_p pfet_01v8_lvt 2    2    1  {return return_top track}
-    return_d nfet_01v8     1    2    1  {return vss return}
-    return_s nfet_01v8     1    2    1  {e vss return}
+    replica  nfet_01v8_lvt 5    0.25 1  {track e g}
+    track_d  pfet_01v8_lvt 4    4    1  {track vdd track}
+    track_s  pfet_01v8_lvt 8    4    28 {vdd g track_filtered}
+    return_p pfet_01v8_lvt 4    4    1  {return vdd track}
+    return_d nfet_01v8     2    4    1  {return vss return}
+    return_s nfet_01v8     2    4    1  {e vss return}
 }
 # its resistors (name, l, segments, nets on the ends) and MIMs (name, side, top and bottom plate)
-set drive_r {well_r 100 4 {vcref well} track_r 130 5 {track track_filtered}}
-set drive_c {collector 15 {c vss} feed 15 {s amp} well_c 20 {well vss}}
-# the device in a well of its own, and that well's net
-set drive_well {follow well}
+set drive_r {track_r 300 12 {track track_filtered}}
+set drive_c {collector 25 {c vss} feed 30 {s amp}}
 
 set ports {in gr2 vr itn vbn vbp vcp vcn vcref vrg rail_drive rail_shunt m1d m1s m2d m2s vdd vss}
 
@@ -247,10 +245,19 @@ proc along {landing f} {
 proc tracks {y nets suffix} {
     global track
     foreach net $nets {
+        set half [expr {[width [lindex $net 0]]/2.0}]
+        set y [expr {$y - $half + 0.25}]
         foreach name $net {dict set track $name$suffix $y}
-        set y [expr {$y - 0.8}]
+        set y [expr {$y - $half - 0.55}]
     }
     return $y
+}
+
+# track width of a net, with or without its channel suffix
+proc width {net} {
+    global wide
+    set net [regsub {\.[0-9]$} $net {}]
+    return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.5}]
 }
 
 # devices of one kind in a row whose ring sides are shared; members are name and fingers
@@ -367,6 +374,7 @@ foreach net {x1 x2} {
     set y [dict get $track $net]
     rect m4 0 [expr {$y-1.2}] $array_right [expr {$y+1.2}]
 }
+foreach net {vr x1 x2} {lappend span($net) 1}
 foreach i [array names exit] {
     set cx [expr {15.2 + $i*$pitch_x}]
     set y [dict get $track $exit($i)]
@@ -410,6 +418,8 @@ proc element_group {members x} {
 }
 
 # state sinks, tuning diode and readout generator, each a unit with its degeneration
+# The source bar meets the top of its resistor in m2, and the resistor's foot the ring.
+# The resistor sits 1.5 um below the bar, because its head would touch the ring rail.
 # The order 1 2 1 2 T G 2 1 2 1 puts both sinks' centroids in the middle.
 set sinks {
     sink1a x1 vtnf sink2a x2 vtnf sink1b x1 vtnf sink2b x2 vtnf tune_d tune_d itn
@@ -419,22 +429,28 @@ proc sink_group {x} {
     global land sinks top
     set w [size sink w]
     set l [size sink l]
-    lassign [proto nfet_01v8 [ringed $w $l 1]] cell bw bh
+    set nf [size sink nf]
+    set lr [size sink_r l]
+    set nx [size sink_r nx]
+    lassign [proto nfet_01v8 [ringed $w $l $nf]] cell bw bh
+    set rh [lindex [proto res_high_po_0p35 [list l [expr {double($lr)/$nx}] nx $nx guard 0]] 2]
     set ys [expr {$top - $bh/2.0}]
+    set ya [expr {$ys + $w/2.0 - 0.35}]
     set x0 $x
     foreach {name drain gate} $sinks {
         set xd [expr {$x + 1.235 + $bw/2.0}]
         set xr [expr {$xd + $bw/2.0 + 0.935}]
-        res ${name}_r [size sink_r l] [size sink_r nx] $xr [expr {$ys + 4}]
+        res ${name}_r $lr $nx $xr [expr {$ya - 1.5 - $rh/2.0 + 1.08}]
         lassign $land(${name}_r,P) layer yp
         lassign $land(${name}_r,N) layer yn
-        mos $name nfet_01v8 $w $l 1 $xd $ys $yp
+        mos $name nfet_01v8 $w $l $nf $xd $ys
         set yu [lindex $land($name,U) 1]
-        rect m2 [lindex $land($name,B) 2] [expr {$yp-0.2}] $xr [expr {$yp+0.2}]
+        rect m2 [lindex $land($name,A) 3] [expr {$ya-0.2}] [expr {$xr+0.2}] [expr {$ya+0.2}]
+        rect m2 [expr {$xr-0.2}] [expr {$yp-0.2}] [expr {$xr+0.2}] $ya
         via 1 $xr $yp
         rect m1 [expr {$xr-0.125}] [expr {$yu-0.115}] [expr {$xr+0.125}] $yn
-        tie $land($name,A) $drain [lindex $land($name,A) 2]
-        tie $land($name,G) $gate [lindex $land($name,G) 2]
+        tie $land($name,B) $drain [along $land($name,B) 0.5]
+        tie $land($name,G) $gate [along $land($name,G) 0.1]
         set x [expr {$xr + 0.6}]
     }
     foreach side {T U} {
@@ -452,7 +468,7 @@ proc rail_followers {x} {
     set ties {}
     for {set k 0} {$k < [size follower units]} {incr k} {
         lappend items rail_f$k nfet_01v8_lvt [size follower w] [size follower l]
-        lappend ties rail_f$k rail_drive vr vrg
+        lappend ties rail_f$k rail_drive vr vrgf
     }
     set x [singles $x $top $items]
     tie_singles $ties
@@ -499,8 +515,8 @@ proc amplifier {k x} {
     return $x
 }
 
-# loop mirror, its cascodes and degeneration, each device split in halves
-# The mirror halves sit in two rows, A B over B A; cascodes and resistors in a row as ABBA.
+# loop mirror and its cascodes, each device split in halves, and the cascode gate
+# The mirror halves sit in two rows, A B over B A; the cascodes in a row as ABBA.
 proc loop_mirror {x} {
     global land top
     set w [size loop w]
@@ -513,7 +529,7 @@ proc loop_mirror {x} {
     group pfet_01v8_lvt $w $l [list la1 $h lb1 $h] $x $ya
     set x [group pfet_01v8_lvt $w $l [list lb2 $h la2 $h] $x $yb]
     foreach {name side f} {la1 a 0.25 lb1 b 0.25 lb2 b 0.1 la2 a 0.1} {
-        tie $land($name,A) loop${side}_s [along $land($name,A) $f]
+        tie $land($name,A) vdd [along $land($name,A) $f]
         tie $land($name,B) loop${side}_m [along $land($name,B) [expr {$f + 0.25}]]
     }
     foreach {first last f} {la1 lb1 0.75 lb2 la2 0.6} {
@@ -535,51 +551,59 @@ proc loop_mirror {x} {
     }
     set gy [lindex $land(ca1,G) 1]
     rect m2 [lindex $land(ca1,G) 2] [expr {$gy-0.18}] [lindex $land(ca2,G) 3] [expr {$gy+0.18}]
-    tie $land(ca1,G) vcp [along $land(ca1,G) 0.9]
+    tie $land(ca1,G) loop_cg [along $land(ca1,G) 0.9]
     rect nwell [expr {$x0 - 2}] [expr {$top - $bh}] $x $top
 
-    set l [expr {[size loop_r l]/2.0}]
-    set x [expr {$x + 2}]
-    foreach {name p n} {ra1 vdd loopa_r rb1 vdd loopb_r rb2 loopb_r loopb_s ra2 loopa_r loopa_s} {
-        set x [resistor $name $l 1 $x [expr {$top - 1.9}] $p $n]
-    }
+    # cascode gate, a PMOS diode on a vbn unit
+    set x [singles [expr {$x + 1}] $top [list loop_g pfet_01v8_lvt [size loop_gate w] [size loop_gate l]]]
+    set x [singles [expr {$x + 1}] $top [list loop_gs nfet_01v8 [size loop_bias w] [size loop_bias l]]]
+    tie_singles {loop_g loop_cg vdd loop_cg loop_gs loop_cg vss vbn}
     return $x
 }
 
 # readout units and the readout diode, each with its degeneration; order 1 2 D 2 1
+# Each resistor is set so that its free end lies level with the source bar of its device,
+# which an m2 strap then reaches straight across the ring.
 proc readout_group {x} {
     global land top
     set w [size readout w]
     set l [size readout l]
+    set nf [size readout nf]
     set lr [size readout_r l]
     set nx [size readout_r nx]
+    set bh [height pfet_01v8_lvt $w $l $nf]
+    set rh [lindex [proto res_high_po_0p35 [list l [expr {double($lr)/$nx}] nx $nx guard 0]] 2]
+    set yd [expr {$top - $bh/2.0}]
+    set ys [expr {$yd + $w/2.0 - 0.35}]
     foreach {name drain gate} {read1a cr1 vtpf read2a cr2 vtpf read_d read_p read_p read2b cr2 vtpf read1b cr1 vtpf} {
-        set yr [expr {$top - 0.5 - ($lr/$nx + 4.16)/2.0}]
-        set bb [res ${name}_r $lr $nx [expr {$x + 0.5 + 0.415*($nx-1)}] $yr]
+        set bb [res ${name}_r $lr $nx [expr {$x + 0.5 + 0.415*($nx-1)}] [expr {$ys - $rh/2.0 + 1.08}]]
         lassign $land(${name}_r,N) layer yn xn
-        set x [singles [expr {[lindex $bb 2] + 0.5}] $top [list $name pfet_01v8_lvt $w $l] [expr {$top - $yn}]]
+        set x0 [expr {[lindex $bb 2] + 0.5}]
+        set x [group pfet_01v8_lvt $w $l [list $name $nf] [expr {$x0 + 1.5}] $yd]
+        rect nwell [expr {$x0 + 1.5}] [expr {$top - $bh}] $x $top
         rect m2 $xn [expr {$yn-0.2}] [lindex $land($name,A) 2] [expr {$yn+0.2}]
         via 1 $xn $yn
         tie $land(${name}_r,P) vdd [lindex $land(${name}_r,P) 2]
-        tie_singles [list $name {} $drain $gate]
+        tie $land($name,B) $drain [along $land($name,B) 0.5]
+        tie $land($name,G) $gate [along $land($name,G) 0.8]
         set x [expr {$x + 1}]
     }
     return $x
 }
 
 # level cascodes of the tuning diode and the readout generator, N1's cascode, and the
-# tuning and readout line filters
+# filters of the tuning, readout and rail gate lines
 proc tuning {x} {
     global land top
     set wl [list [size level_cascode w] [size level_cascode l]]
     set x [singles $x $top [list \
         tune_c nfet_01v8_lvt {*}$wl read_gc nfet_01v8_lvt {*}$wl \
         n1c nfet_01v8_lvt [size n1_cascode w] [size n1_cascode l]]]
-    tie_singles {tune_c itn tune_d vrg read_gc read_p read_gc vrg n1c mi n1d vcn}
+    tie_singles {tune_c itn tune_d vrgf read_gc read_p read_gc vrgf n1c mi n1d vcn}
     foreach {name p n} {tune_f itn vtnf read_f read_p vtpf} {
         set x [resistor $name [size filter_r l] [size filter_r nx] [expr {$x + 0.3}] [expr {$top - 1}] $p $n]
     }
-    return $x
+    return [resistor rail_gate [size rail_filter l] [size rail_filter nx] [expr {$x + 0.3}] [expr {$top - 1}] vrg vrgf]
 }
 
 # current sources of I_Y and of the rail driver: vbp unit and vcp cascode in series
@@ -659,40 +683,33 @@ proc net_of {tag net} {
 }
 
 proc drive_block {tag x} {
-    global drive drive_r drive_c drive_well land top
-    set pmos {}
-    set nmos {}
-    set fingered {}
+    global drive drive_r drive_c land top
+    foreach type {p n} {
+        set singles($type) {}
+        set fingered($type) {}
+    }
     foreach {name model w l nf nets} $drive {
-        if {$name eq [lindex $drive_well 0]} continue
+        set type [string index $model 0]
         if {$nf > 1} {
-            lappend fingered $model $w $l $nf ${tag}_$name
-        } elseif {[string match p* $model]} {
-            lappend pmos ${tag}_$name $model $w $l
+            lappend fingered($type) $model $w $l $nf ${tag}_$name
         } else {
-            lappend nmos ${tag}_$name $model $w $l
+            lappend singles($type) ${tag}_$name $model $w $l
         }
     }
 
-    # PMOS in one well
-    set x0 $x
-    set x [singles $x $top $pmos]
-    set depth 0
-    foreach {model w l nf name} $fingered {
-        set bh [height $model $w $l $nf]
-        set depth [expr {max($depth, $bh)}]
-        set x [group $model $w $l [list $name $nf] [expr {$x + 1.5}] [expr {$top - $bh/2.0}]]
+    # PMOS in one well, then NMOS
+    foreach type {p n} gap {0 2} {
+        set x0 [expr {$x + $gap}]
+        set x $x0
+        if {[llength $singles($type)]} {set x [singles $x0 $top $singles($type)]}
+        set depth 0
+        foreach {model w l nf name} $fingered($type) {
+            set bh [height $model $w $l $nf]
+            set depth [expr {max($depth, $bh)}]
+            set x [group $model $w $l [list $name $nf] [expr {$x + 1.5}] [expr {$top - $bh/2.0}]]
+        }
+        if {$type eq "p" && $depth > 0} {rect nwell [expr {$x0 + 1.5}] [expr {$top - $depth}] $x $top}
     }
-    rect nwell [expr {$x0 + 1.5}] [expr {$top - $depth}] $x $top
-
-    # the device in its own well, 3 um from the others
-    lassign $drive_well name well
-    set i [lsearch -exact $drive $name]
-    lassign [lrange $drive [expr {$i+1}] [expr {$i+4}]] model w l nf
-    set x [group $model $w $l [list ${tag}_$name $nf] [expr {$x + 3}] \
-        [expr {$top - [height $model $w $l $nf]/2.0}] T [net_of $tag $well]]
-
-    set x [singles [expr {$x + 2}] $top $nmos]
 
     # Stubs of a close-pitched single finger would touch, so its A stub moves left.
     foreach {name model w l nf nets} $drive {
@@ -729,18 +746,36 @@ proc drive_block {tag x} {
 # row 1 stubs down into the upper tracks of channel 1, row 2 up into its lower tracks,
 # and each further row up into the channel over it. The two drives of a row lie apart,
 # so each track of a drive's own net serves both.
-set own [lindex $drive_well 1]
+set own {}
 foreach {name model w l nf ends} $drive {lappend own {*}$ends}
 foreach {name l nx ends} $drive_r {lappend own {*}$ends}
 foreach {name w ends} $drive_c {lappend own {*}$ends}
 set own [lsort -unique [lmap net $own {expr {$net in {c s g e vbn vcref vdd vss} ? [continue] : $net}}]]
 proc drive_tracks {tags} {return [lmap net $::own {lmap tag $tags {string cat ${tag}_$net}}]}
 
+# tracks of an element row, one for each net its groups and drive ports reach
+proc row_tracks {y tags suffix} {
+    global groups nets drive_ports track
+    set list {vss vdd vbn vcref}
+    foreach tag $tags {
+        foreach {name nf} [dict get $groups $tag] {lappend list {*}[dict get $nets $name]}
+        lappend list {*}[dict values [dict get $drive_ports $tag]]
+    }
+    set unique {}
+    foreach net $list {
+        if {$net ni $unique && ![dict exists $track $net$suffix]} {lappend unique $net}
+    }
+    return [tracks $y $unique $suffix]
+}
+
+# vr is wide, because it returns the current of every element to the rail driver
+set wide {vr 3}
+
 set row1_top -12
-set y [tracks [expr {$row1_top - 36}] {vss vdd vbn vcref gd1 m1d in gr1 n1d cr1} {}]
+set y [row_tracks [expr {$row1_top - 36}] {d1 r1} {}]
 set y [tracks $y [drive_tracks {d1 r1}] {}]
 set y [tracks $y [drive_tracks {r2 d2}] .2]
-set row2_top [expr {[tracks $y {vss vdd vbn vcref vr x2 in gr2 cr2 gd2 m2d c2} .2] - 1}]
+set row2_top [expr {[row_tracks $y {r2 d2} .2] - 1}]
 
 puts "rota_core: cell 1"
 set top $row1_top
@@ -760,8 +795,8 @@ set x [drive_block d2 [expr {$x + 4}]]
 
 puts "rota_core: sinks, mirrors, filters and rail driver"
 set y [tracks [expr {$row2_top - 37}] {
-    vss vdd x1 x2 vr vtnf itn tune_d read_gc vrg rail_drive rail_shunt vbp vcp vcn mi n1d c2 cr1 cr2
-    read_p vtpf loopa_m loopb_m loopa_s loopb_s loopa_r loopb_r iy_d iy_g iy_ds iy_ss rail_zero
+    vss vdd x1 x2 vr vtnf itn tune_d read_gc vrg vrgf rail_drive rail_shunt vbp vcp vcn mi n1d c2 cr1 cr2
+    read_p vtpf loopa_m loopb_m loop_cg vbn iy_d iy_g iy_ds iy_ss rail_zero
 } .3]
 set top [expr {$y - 1}]
 set channel .3
@@ -774,7 +809,7 @@ set x [iy_block [expr {$x + 2}]]
 set x [rail_sources [expr {$x + 2}]]
 
 puts "rota_core: amplifiers and gate capacitors"
-set y [tracks [expr {$top - 37}] {vss vdd vbn vcref m1d m2d m1g m2g m1s m2s m1ar m2ar m1at m2at vtnf vtpf iy_g} .4]
+set y [tracks [expr {$top - 37}] {vss vdd vbn vcref m1d m2d m1g m2g m1s m2s m1ar m2ar m1at m2at vtnf vtpf iy_g vrgf} .4]
 set top [expr {$y - 1}]
 set channel .4
 set x [amplifier 1 10]
@@ -782,6 +817,7 @@ set x [amplifier 2 [expr {$x + 2}]]
 set items {}
 for {set k 0} {$k < [size gate_c tune]} {incr k} {lappend items tune_c$k nfet_01v8 vtnf}
 for {set k 0} {$k < [size gate_c iy]} {incr k} {lappend items iy_c$k nfet_01v8 iy_g}
+for {set k 0} {$k < [size gate_c rail]} {incr k} {lappend items rail_c$k nfet_01v8_lvt vrgf}
 set x [gate_caps [expr {$x + 2}] $items]
 set items {}
 for {set k 0} {$k < [size gate_c read]} {incr k} {lappend items read_c$k pfet_01v8 vtpf}
@@ -803,12 +839,20 @@ for {set k 1} {$k < [llength $channels]} {incr k} {
         if {$j < 0} continue
         set y1 [dict get $track $net$to]
         set y2 [dict get $track $net$from]
-        via 3 $xr $y1
-        via 3 $xr $y2
-        rect m3 [expr {$xr-0.21}] [expr {$y2-0.2}] [expr {$xr+0.21}] [expr {$y1+0.2}]
+        set half [expr {[width $net] > 0.5 ? [width $net]/2.0 : 0.21}]
+        set xr [expr {$xr - $half + 0.21}]
+        foreach y [list $y1 $y2] {
+            if {$half > 0.21} {
+                box values [expr {$xr-$half+0.1}]um [expr {$y-$half+0.1}]um [expr {$xr+$half-0.1}]um [expr {$y+$half-0.1}]um
+                sky130::via3_draw
+            } else {
+                via 3 $xr $y
+            }
+        }
+        rect m3 [expr {$xr-$half}] [expr {$y2-$half}] [expr {$xr+$half}] [expr {$y1+$half}]
         lappend span($net$to) $xr
         lappend span($net$from) $xr
-        set xr [expr {$xr - 1}]
+        set xr [expr {$xr - $half - 0.79}]
     }
 }
 
@@ -817,7 +861,9 @@ foreach net [array names span] {
     set y [dict get $track $net]
     set lo [tcl::mathfunc::min {*}$span($net)]
     set hi [tcl::mathfunc::max {*}$span($net)]
-    rect m4 [expr {$lo-0.3}] [expr {$y-0.25}] [expr {$hi+0.3}] [expr {$y+0.25}]
+    set half [expr {[width $net]/2.0}]
+    set end [expr {max(0.3, $half)}]
+    rect m4 [expr {$lo-$end}] [expr {$y-$half}] [expr {$hi+$end}] [expr {$y+$half}]
 }
 
 # label the ports on their highest track

@@ -33,10 +33,12 @@ if {$passives_corner ne "nom"} {
     set passives "res = \"$passives_corner\"\ncap = \"$passives_corner\"\n"
 }
 
-# take everything but the locked include from the project configuration
+# take everything but the locked include and the layout keys from the project configuration
+# make sim runs the schematic, so that it needs no drawn core.
 set source [open signoff/rota_logband.toml]
 set body [regsub -line {^include = .*$} [read $source] ""]
 close $source
+set body [regsub -all {\[\[cell\]\][^\[]*?\n\n} $body ""]
 
 # add the block benches that sign-off does not run
 foreach extra $extras {

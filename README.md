@@ -13,52 +13,84 @@ capacitance sets its speed.
 
 ```
  mixer            rota_input                 rota_core                                rota_expander
- I_mix + i --iin--> regulated cascode --in--> cell 1: D1 M1 R1 N1, C1                 2x copy of R2 under
- 20k || 2p          + I_B sink                  N1 --loop mirror--> D2                 a regulated cascode,
-                    lvt PMOS mirror           cell 2: D2 M2 R2 N2, C2 --gr2----------> less I_B --iout--> next stage
-                                                N2 feeds back into D1; rail driver on vr
- PTAT 1 uA --iref--> rota_bias: reference, 3-bit DAC, bias and tuning lines, vcref, vinref
+ I_mix + i --iin--> regulated cascode --in--> cell 1: D1 M1a M1b R1 N1, C1 91 pF       copy of R2 under
+ 20k || 2p          + I_B = 7 I_U             N1 --loop mirror--> D2, I_Y out of D2     a regulated cascode,
+                    lvt PMOS mirror           cell 2: D2 M2a M2b R2 N2, C2 91 pF --gr2-> less I_B - I_Y --iout--> next stage
+                                                N2 feeds back into D1; rail driver holds vr at 0.50 V
+ PTAT 1 uA --iref--> rota_bias: reference, 3-bit DAC, I_T into itn, bias lines, vcref, vinref, vrg
 ```
 
 ## Results
 
-Figures from the sign-off run (`signoff run signoff/rota_logband.toml`) on the schematic at
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives
-low), default code 3. Where the specification binds a figure on the extracted layout, it is
-still judged on the schematic here, because the core is not drawn yet.
+The figures come from three sign-off runs of the third revision at tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low), at code 3 unless a code
+is named. Each cell gives the least, the tt and the greatest figure over the corners.
 
-| Row | Specification | Result (worst corner) | Status |
-|---|---|---|---|
-| HBTE error from its exponential, 10 nA to 10 uA (tt) | at most 5% | 4.54% (loopless device 4.78%) | met |
-| HBTE local-loop phase margin at 1 uA | at least 45 deg | 55.8 deg (ss_cold) | met |
-| HBTE local-loop phase margin at 16 uA | at least 45 deg | 55.0 deg (ss_cold) | met |
-| Phase margin of the other loops | at least 45 deg | 56.3 deg (ff_hot, expander cascode) | met |
-| Passband gain at 100 kHz | -2 dB to 2 dB | -0.07 dB (ss_cold) | met |
-| Rejection at 4 MHz against 100 kHz | at least 18 dB | 24.7 dB (ss_cold) | met |
-| Start-up to 1% after the supply ramp | at most 50 us | 32.6 us (ss_cold) | met |
-| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 825 kHz to 1.191 MHz | met |
-| THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -45.9 dBc (ss_cold) | met |
-| Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 42.1 dB (ss_cold) | open |
-| Power at tt | at most 360 uW | 348 uW | met |
-| Model cutoff against the transistors | within 5% | no model yet | open |
-| Least D_1, D_2 current at full scale, 0.9 f_c | at least 0.25 uA | 0.79 uA (ss_cold) | met |
-| Least V_DS of the input common-gate device | at least 0.1 V | 0.159 V (ss_cold) | met |
-| DC current of iout, codes 0, 3, 7 | 7 uA to 9 uA | 7.07 uA to 9.17 uA | open at ss_cold, code 0 |
+- Schematic: `signoff run signoff/rota_logband.toml --only spec` before the core's layout key
+  was added, and `signoff run signoff/rota_logband_schematic.toml` for the rows that read device
+  operating points.
+- Extracted: `signoff run signoff/rota_logband.toml` after `make layout`, with the drawn core's
+  flat extraction (capacitance only) in the schematic top level. Its report calls the rows "met
+  on the schematic" because the top level is a schematic; the core it simulates is the
+  extraction in build/signoff/rota_logband/netlists/rota_core.spice.
+- Model: the real-number model is not built yet, so that column is empty.
 
-The last three rows are the project's own. Cutoff against code on the same run, without mismatch: 328 kHz,
-1.012 MHz and 1.79 MHz at codes 0, 3 and 7 at tt. Codes 0 and 7 are stretch rows, and
-code 0 runs high at tt and ff_hot (274 kHz to 375 kHz over the corners, against 187.5 kHz to
-312.5 kHz).
+| Row | Specification | Schematic min / tt / max | Extracted min / tt / max | Status |
+|---|---|---|---|---|
+| HBTE error from its exponential, 10 nA to 10 uA (tt) | at most 5% | 4.71% (loopless device 4.77%) | schematic only (the HBTE is not drawn alone) | met |
+| HBTE local-loop phase margin at 1 uA | at least 45 deg | 62.7 / 63.3 / 64.6 deg | schematic only | met |
+| HBTE local-loop phase margin at 16, 23 and 28 uA | at least 45 deg | 50.6 / 53.6 / 56.2 deg | schematic only | met |
+| Phase margin of the other loops | at least 45 deg | 57.8 / 60.4 / 64.9 deg | 57.7 / 60.4 / 64.9 deg | met |
+| Passband gain at 100 kHz | -2 dB to 2 dB | -0.74 / -0.23 / +0.03 dB | -0.49 / -0.22 / -0.12 dB | met |
+| Rejection at 4 MHz against 100 kHz | at least 18 dB | 23.7 / 24.8 / 25.5 dB | 24.5 / 25.3 / 25.3 dB | met |
+| Start-up to 1% after the supply ramp | at most 50 us | 35.7 / 41.3 / 47.1 us | 35.7 / 41.3 / 47.1 us | met |
+| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 796 / 963 to 1008 / 1146 kHz | 783 / 947 to 1039 / 1166 kHz | met |
+| Cutoff at code 0 (stretch) | 187.5 kHz to 312.5 kHz | 221 / 267 / 310 kHz | 220 / 266 / 307 kHz | met |
+| Cutoff at code 7 (stretch) | 1.5 MHz to 2.5 MHz | 1.82 / 2.19 / 2.46 MHz | 1.85 / 2.20 / 2.43 MHz | met |
+| THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -55.9 / -53.0 / -44.4 dBc | -55.6 / -52.3 / -43.8 dBc | met (stretch -46 dBc missed at ss_cold) |
+| Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 52.85 / 53.20 / 53.20 dB | 52.76 / 53.12 / 53.12 dB | open |
+| Power at tt | at most 360 uW | 342 uW | 342 uW | met |
+| Model cutoff against the transistors | within 5% | no model yet | no model yet | open |
+| Least D_1, D_2 current at full scale, 0.9 f_c and 1.41 f_c (project) | at least 0.25 uA | 1.04 / 1.04 / 1.32 uA | not run | met |
+| Least V_DS - V_DSsat of the state sinks, code 7, full scale (project) | at least 50 mV | 110 / 169 / 248 mV | not run | met |
+| Least V_DS of the input common-gate device (project) | at least 0.1 V | 0.138 / 0.498 / 0.839 V | 0.138 / 0.498 / 0.839 V | met |
+| DC current of iout, codes 0, 3, 7 (project) | 7 uA to 9 uA | 7.27 / 7.95 to 8.11 / 8.79 uA | 7.54 / 7.94 to 8.11 / 8.54 uA | met |
 
-Open rows and unbuilt parts are listed, with their best figures and reasons, in
-signoff/pending, which CI prints. The noise budget and the attempts on the dynamic range are in
-doc/noise.rst.
+The last four rows are the project's own. The class-A and sink rows read each device's own
+current and saturation voltage, which the extraction renumbers, so they are judged on the
+schematic only. Rows not met, and parts not built yet, are listed with their best figures and
+reasons in signoff/pending, which CI prints. The noise budget and the three attempts on the
+dynamic range are in doc/noise.rst.
+
+## The drawn core
+
+The core (the two Bernoulli cells with their four HBTEs, the copies and cascodes, the loop
+mirror, the sinks and readout units, the tuning and rail filters and the rail driver) is drawn
+by `layout/rota_core.tcl` from the kit's Magic device generators. Each diode sits in a
+common-centroid group with its copies, the loop mirror and the sinks are common-centroid groups,
+and C1 and C2 are two arrays of fifty 30 um MIM units in common centroid inside a dummy ring.
+The bias block, the input buffer and the expander stay schematic.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 390,805 um2 (0.39 mm2, bounding box) | `signoff run signoff/rota_core.toml` |
+| DRC (KLayout and Magic rules) | clean | `signoff run signoff/rota_core.toml` |
+| LVS against spice/rota_core.spice | clean | `signoff run signoff/rota_core.toml` |
+| Cutoff of the core alone, bench bias lines (core_cutoff), tt / ss_cold / ff_hot | 1.008 MHz / 843 kHz / 1.139 MHz (limit 750 kHz to 1.25 MHz) | `signoff run signoff/rota_core.toml` |
+| Planted layout fault (one copy's gate on the other cell's diode) | caught by LVS | `signoff run signoff/rota_core.toml` |
+
+![rota_core layout](doc/rota_core_layout.png)
+
+`make layout` draws the core into build/layout/rota_core.gds, `make lvs` runs DRC, LVS and
+extraction and simulates core_ac on the extraction at one corner, and `make plot-layout` draws
+the picture above with KLayout.
 
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Tcl, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is
-signed off. While rows stand in signoff/pending, a run ends in SIGNOFF OPEN.
+You need the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, Magic and Netgen,
+KLayout for the layout picture, Tcl, Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While rows
+stand in signoff/pending, a run ends in SIGNOFF OPEN.
 
 Run every bench once at the typical corner:
 
@@ -69,10 +101,11 @@ Run the tests:
     make test
 
 Other targets: `make element` sweeps one HBTE and its loopless device and prints the fit,
-the decades within 5% and the bandwidths; `make signoff` runs the whole sign-off; `make
-crossings` runs every bench at the crossings of the ranges (see below). `.ci/run` installs
-what it needs, runs the tests and the sign-off of every configuration in signoff/, and prints
-signoff/pending.
+the decades within 5% and the bandwidths; `make blocks` runs the bias and input-buffer benches
+at one point; `make layout`, `make lvs` and `make plot-layout` draw, check and picture the core;
+`make signoff` runs the sign-off of the whole filter; `make crossings` runs every bench at the
+crossings of the ranges (see below). `.ci/run` installs what it needs, runs the tests, draws
+the core, runs the sign-off of every configuration in signoff/ and prints signoff/pending.
 
 ## Pins
 
@@ -80,35 +113,40 @@ signoff/pending.
 |---|---|---|
 | iin | in | mixer current sunk from the pin, 8 uA DC, full scale at modulation index 0.8; held at vinref (0.55 V) |
 | iout | out | filtered current sunk from the next stage, 8 uA DC, 0 dB in band |
-| iref | in | PTAT reference, 1 uA at 27 C, sourced into the pin, which sits near 0.4 V |
+| iref | in | PTAT reference, 1 uA at 27 C, sourced into the pin, which sits near 0.52 V |
 | code0..code2 | in | static CMOS levels; f_c = 250 kHz x (code + 1), default code 3 |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 ## Design
 
-The two Bernoulli cells each hold a state node x_k with 18.2 pF of cap_mim_m3_1 returned to
-the emitter rail vr. An input diode D_k forces its current I_k, its copy M_k injects
-I_k / p_k into x_k, a readout diode R_k carries I_r = I_D from x_k, and its copy N_k returns
-I_r p_k, where p_k = exp((V_xk - V_vr) / (m U_T)). The sink at x_k is I_D + I_r. N_2 feeds
-back into D_1's collector and N_1 drives D_2 through a cascoded PMOS mirror, which gives
-1 / (tau^2 s^2 + 2 tau s + 2) with tau = C m U_T / I_D. I_D is PTAT and set by the code, so
-the cutoff holds over temperature. In this kit the copy's source slope m is about 1.18, so m
-does not cancel, and C m is about 21.5 pF.
+The two Bernoulli cells each hold a state node x_k with 91 pF of cap_mim_m3_1 (fifty 30 um
+units) returned to the emitter rail vr. An input diode D_k forces its current I_k, its copy M_k
+(two elements) injects 2 I_k / p_k into x_k, a readout diode R_k carries I_r = I_D from x_k,
+and its copy N_k (half an element) returns I_r p_k / 2, where
+p_k = 2 exp((V_xk - V_vr) / (m U_T)). The sink at x_k is I_D + I_r. N_2 feeds back into D_1's
+collector and N_1 drives D_2 through a cascoded PMOS mirror, which gives
+1 / (tau^2 s^2 + 2 tau s + 2) with tau = C m U_T / I_D. I_D = 2 I_T is PTAT and set by the code,
+so the cutoff holds over temperature. In this kit the copy's source slope m is about 1.18, so m
+does not cancel.
 
-A fixed I_B = 10 I_U (10 uA at 27 C) is added at the input and removed in the expander, so
-that D_1 and D_2 stay in class A for a full-scale tone anywhere in band, down to -40 C. The
-state sinks and the readout currents both come from one RC-filtered tuning line, so that the
-filter's noise and the line's errors cancel in the cell gain I_r / I_D.
+The two copies in M_k and the half element in N_k lift each state by m U_T ln 2, and vr sits at
+0.50 V with every collector at vcref (0.80 V), so the state sinks keep their headroom at code 7
+and ff_hot. A fixed I_B = 7 I_U is added at the input, I_Y = 4 I_U is sunk from D_2's collector,
+and the expander removes I_B - I_Y, so that D_1 stays in class A for a full-scale tone anywhere
+in band down to -40 C while D_2 and N_2 run near 5 uA. The state sinks and the readout units are
+degenerated by kit poly resistors and come from one RC-filtered tuning line, so that the line's
+noise and errors cancel in the cell gain I_r / I_D.
 
-| Block | Contents | Supply at tt, code 3 |
-|---|---|---|
-| rota_hbte | element nfet_01v8_lvt W=360 L=0.25, PMOS-input amplifier, tracking PMOS follower, compensation | about 3 I_e + 2.5 uA each |
-| rota_core | cells 1 and 2, copies and cascodes, loop mirror, readout mirror, tuning filter, rail driver | |
-| rota_input | regulated cascode at vinref, filtered I_B sink, cascoded lvt PMOS mirror | |
-| rota_bias | reference diode, bias lines, binary DAC, vcref and vinref | |
-| rota_expander | 2x copy of R_2 under a regulated cascode, I_B source into the copy's drain | |
+| Block | Contents |
+|---|---|
+| rota_hbte | element nfet_01v8_lvt W=360 L=0.25, PMOS-input servo amplifier with an output cascode, PMOS follower with a floor and a bias that tracks the element at about one times, collector and feed capacitors |
+| rota_core | cells 1 and 2, copies with regulated cascodes, loop mirror with a tracking cascode bias, I_Y, sinks and readout units, tuning and rail-gate filters, rail driver |
+| rota_input | regulated cascode at vinref, filtered I_B source, cascoded lvt PMOS mirror, vinref filter |
+| rota_bias | reference, bias lines, binary DAC with the 25:4 mirror into itn, vcref, vinref, rail reference and the vrg amplifier |
+| rota_expander | copy of R_2 (twice N_2) under a regulated cascode, I_B - I_Y source into the copy's drain |
 
-The whole filter draws 348 uW at tt (filter_tran, sign-off run, schematic).
+The whole filter draws 342 uW at tt on the schematic and 342 uW with the extracted core
+(filter_tran, the runs named under Results).
 
 Bias lines are gate voltages, each defined by the unit device it biases:
 
@@ -116,9 +154,10 @@ Bias lines are gate voltages, each defined by the unit device it biases:
 |---|---|---|
 | vbn | nfet_01v8 W=2 L=4 | I_U = 1 uA x T/300.15 K |
 | vbp | pfet_01v8_lvt W=4 L=4 | I_U |
-| vcp | cascode gate for vbp and tuning units, about 0.25 V below vdd at the unit's drain | |
-| vtn | nfet_01v8 W=8 L=8, drain near the state nodes | I_D / 2 = (code + 1) x 0.2875 uA x T/300.15 K |
-| vcn | nfet_01v8_lvt cascode gate that holds a copy's drain at vcref | |
+| vcp | cascode gate for vbp units, about 0.25 V below vdd at the unit's drain | |
+| itn | current I_T = (code + 1) x 1.5625 uA x T/300.15 K into the core's tuning diode (nfet_01v8 W=64 L=4 over 14 kOhm) | |
+| vcn | nfet_01v8_lvt cascode gate that holds N_1's drain near vcref | |
+| vrg | gate of one rail-driver unit (nfet_01v8_lvt W=8 L=0.5 at I_U) with its source at 0.51 V | |
 | vcref | 0.80 V, collector level of every element | |
 | vinref | 0.55 V, input pin level | |
 
@@ -126,12 +165,20 @@ Repeat unit devices rather than widening them: the kit's binned models do not sc
 current with W across bins. In a DC operating point at tt made while rota_bias was designed, an
 nfet_01v8 W=16 nf=8 carried 14% more than eight W=2 units.
 
+## Notes for the next stage
+
+- At power-up the output sinks a spike while the rail vr is still coming up: up to 61 uA for
+  about 3 us at ss_cold, 29 uA at tt and up to 102 uA at ss with low passives, 5 to 8 us after
+  the supply ramp starts (filter_tran and make crossings, startup_peak_ua). The next stage must
+  tolerate it (doc/failures.rst).
+- The DC output current is 7.3 uA to 8.8 uA over the corners and codes on the schematic.
+
 ## Crossings
 
 `make crossings` runs every bench once at slow and cold (ss, 1.62 V, -40 C), fast and hot at
 low supply (ff, 1.62 V, 85 C), and with the passives against the transistors (ss with low
-passives, ff with high passives, both at 1.8 V and 27 C). It writes build/crossing_*.log.
-Its results are recorded in doc/crossings.rst.
+passives, ff with high passives, both at 1.8 V and 27 C), on the schematic. It writes
+build/crossing_*.log. Its results are recorded in doc/crossings.rst.
 
 ## Files
 
@@ -139,7 +186,13 @@ Its results are recorded in doc/crossings.rst.
 |---|---|
 | spice/ | one subcircuit a file |
 | tb/ | benches, bench parts and the measurement functions they share |
-| tools/ | expfit.py (exponential fit and decade count), simconfig.tcl (configuration for make sim) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failures, noise, crossings |
+| layout/ | the Magic script that draws the core, and the KLayout script of its picture |
+| tools/ | expfit.py (exponential fit and decade count), noisegroups.tcl (grouped noise contributors), simconfig.tcl (configuration for make sim) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, failures, noise, crossings, the layout picture |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+
+signoff/rota_logband.toml judges the whole filter with the extracted core,
+signoff/rota_logband_schematic.toml the rows that read device operating points on the
+schematic, and signoff/rota_core.toml the drawn core alone (DRC, LVS, extraction, core_cutoff
+and the planted layout fault).
