@@ -167,9 +167,9 @@ runs on copies of it, and one reader who had no part in it worked cases through 
      - serious
      - D_1 sits at about 8.3 uA at ss_cold with I_B = 7 I_U and I_Y = 4 I_U sunk from D_2's
        collector (T5). The follower's weak edge is checked at the trough (T8).
-     - Row class_a_margin, with full-scale tones at 0.9 f_c and 1.41 f_c at every corner;
-       filter_tran also prints the overload tone's frequency, its least D_1 and D_2 currents and
-       the recovery time.
+     - Row class_a_margin, with full-scale tones at 0.9 f_c and 1.41 f_c at every corner
+       (filter_margins, which also prints the least D_1 and D_2 currents in the overload);
+       filter_tran prints the overload tone's frequency and the recovery time.
    * - D3
      - With p_k at or below 1 the states sit at or below the rail, and at ff_hot and code 7 a
        degenerated sink has no room at the full-scale trough.
