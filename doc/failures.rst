@@ -243,6 +243,11 @@ Rail gate noise
 
 Cutoff at code 0
    The first cut ran 10% to 50% high at code 0 (274 kHz to 375 kHz over the corners) with I_D at
-   0.58 uA. The cause was not isolated before the third revision raised I_D fivefold. The third
-   revision measures 207 kHz to 274 kHz at code 0 (row cutoff_code0).
-
+   0.58 uA. Runs on that circuit at tt after the third revision was built (filter_ac and two
+   scratch decks, schematic) found the -3 dB point at 1.31, 1.01 and 0.90 times the nominal
+   cutoff at codes 0, 3 and 7, with 0.44 dB, 1.84 dB and 1.92 dB of peaking. At code 0 the
+   source conductances of M_1 and R_1 at x_1 were 19.4 uS and 19.3 uS, within 2% of
+   I / (m U_T), and the sinks added 0.09 uS, so neither an extra conductance at the state node
+   nor a higher Q explains the excess. Its cause was not found. The third revision, with five
+   times the current, measures 1.07, 0.99 and 1.10 times the nominal at codes 0, 3 and 7 at tt
+   (221 kHz to 310 kHz at code 0 over the corners, row cutoff_code0).
