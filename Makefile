@@ -16,25 +16,24 @@ BLOCKCONFIG = build/sim/rota_blocks_sim.toml
 
 all: test
 
-# every bench once at one point
-sim:
-	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(SIMCONFIG) "$(PASSIVES)" tb/margins.toml
+# run benches once at one point: $(1) configuration, $(2) extra bench file, $(3) benches
+define run_point
+	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(1) "$(PASSIVES)" $(2)
 	status=0; \
-	for bench in $(BENCHES); do \
+	for bench in $(3); do \
 		echo "== $$bench at $(CORNER), $(VDD) V, $(TEMP) C"; \
-		signoff sim $(SIMCONFIG) $$bench --corner sim || status=1; \
+		signoff sim $(1) $$bench --corner sim || status=1; \
 	done; \
 	exit $$status
+endef
+
+# every bench once at one point
+sim:
+	$(call run_point,$(SIMCONFIG),tb/margins.toml,$(BENCHES))
 
 # the block benches once at one point
 blocks:
-	tclsh tools/simconfig.tcl $(CORNER) $(VDD) $(TEMP) $(BLOCKCONFIG) "$(PASSIVES)" tb/blocks.toml
-	status=0; \
-	for bench in $(BLOCK_BENCHES); do \
-		echo "== $$bench at $(CORNER), $(VDD) V, $(TEMP) C"; \
-		signoff sim $(BLOCKCONFIG) $$bench --corner sim || status=1; \
-	done; \
-	exit $$status
+	$(call run_point,$(BLOCKCONFIG),tb/blocks.toml,$(BLOCK_BENCHES))
 
 # one element and its loopless device at tt
 element:

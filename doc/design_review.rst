@@ -258,7 +258,7 @@ reading replaces it.
      - T7's 16 kOhm degeneration of the loop mirror leaves its input at 0.72 V at ss_cold, so
        N_1's cascode is in triode, N_1 loses about 9% and cell 1's gain falls.
      - serious
-     - Confirmed on the schematic (mirror input 0.74 V, N_1 11% low, iout 6.9 uA at ss_cold).
+     - Confirmed on the schematic by an operating point at ss_cold (mirror input 0.74 V, N_1 11% low, iout 6.9 uA).
        The degeneration is gone and the mirror is W/L 256 at L = 1; its cascode gates come from
        a tracking diode (doc/failures.rst).
      - Rows output_dc and function_gain at every corner; cutoff with mismatch.
@@ -295,7 +295,7 @@ reading replaces it.
      - At ss_cold and code 7 the degenerated readout diode drops 1.3 V, which squeezes the
        generator's cascode and puts I_r 2% low.
      - minor
-     - Confirmed (3.4% low, iout 6.6 uA). The readout units are W/L 16 with 24 kOhm.
+     - Confirmed by an operating point and filter_ac at ss_cold, code 7 (I_r 3.4% low, iout 6.6 uA). The readout units are W/L 16 with 24 kOhm.
      - Row output_dc at code 7; filter_margins prints readout_margin_min_v.
    * - V7
      - The plan still calls the output copy twice R_2, which with lambda = 2 would sink 22 uA.

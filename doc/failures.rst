@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix that was
 kept. The figures come from single-bench runs (``signoff sim``) on the schematic at the corner
-named, made while the fix was tried.
+named, made while the fix was tried, and for node voltages and device currents from
+operating-point decks run the same way outside the repository. The entries of the first cut
+and of the rail-gate filter come from the runs of earlier work, which are not repeated here.
 
 Input buffer and bias
 ---------------------
@@ -251,3 +253,54 @@ Cutoff at code 0
    nor a higher Q explains the excess. Its cause was not found. The third revision, with five
    times the current, measures 1.07, 0.99 and 1.10 times the nominal at codes 0, 3 and 7 at tt
    (221 kHz to 310 kHz at code 0 over the corners, row cutoff_code0).
+
+HBTE collector offset of 6 to 20 mV
+   The L = 1 servo amplifier had too little gain against the 0.4 V difference between its pair's
+   drains. The pair is L = 8 and an NMOS cascode on vcref sits on the output branch; the
+   collector is within 2.8 mV of vcref from 1 uA to 28 uA at every corner (element bench,
+   sign-off run).
+
+Follower tracking at 0.4 to 1.6 times
+   Narrow-width effects and DIBL on the replica set the tracking ratio. The replica and mirror
+   devices use equal finger widths and L = 4; the tracking measured while the HBTE was designed
+   is 0.7 to 1.05 times.
+
+Emitter current 0.7% to 1.3% off the collector current
+   DIBL in the replica-return PMOS at L = 1 to 2. The return diode and copy are L = 4, and the
+   error is 0.31% or less.
+
+Non-monotonic element sweep near 1 pA
+   The default gmin carried about as much current as the forced current, and the fit rejected
+   the sweep. The element bench sets gmin to 1e-15 before the sweep.
+
+Drawn core
+----------
+
+Rail gate filter and C2 missing from the drawing
+   The first drawing had no vrg filter and no riser from the x2 track to C2's second row, so C2
+   floated; LVS found both. The filter is drawn and C2's plates reach x2.
+
+Wide metal on vr
+   A 4 um vr track broke the met4 wide-metal spacing rule. The vr tracks and risers are 3 um.
+
+Sink resistor against the ring
+   The head of a sink's degeneration resistor shorted to the ring rail; it sits 1.5 um below
+   the source bar.
+
+Stale layout after a script error
+   Magic exits 0 on a Tcl error, so a broken drawing left the old GDS in place. make layout
+   deletes the GDS first and fails when none is written.
+
+Benches
+-------
+
+Device probes on the extraction
+   The extraction renumbers the core's devices, so core_ac's and filter_tran's reads of device
+   currents inside the core failed on it. Those benches read nets only; the rows that need a
+   device's own current or saturation voltage run in filter_margins on the schematic
+   (signoff/rota_logband_schematic.toml).
+
+Margin rows in an analog configuration
+   In a configuration of kind analog every row fails while its cells have no layout, so the
+   schematic margin rows failed there. Their configuration is of kind models.
+

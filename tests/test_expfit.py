@@ -1,12 +1,12 @@
 """Exponential fit and bandwidth of tools/expfit.py against sweeps with known answers."""
 import math
 import pathlib
-import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
+from figures import figures_of
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "expfit.py"
@@ -67,12 +67,7 @@ def run(tmp_path, dc=None, ac=None, extra=()):
     arguments = [sys.executable, str(SCRIPT), "--hbte-dc", str(dc_path), "--bare-dc", str(dc_path),
                  "--hbte-ac", str(ac_path), "--bare-ac", str(ac_path), *extra]
     result = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures, result.stderr
+    return result.returncode, figures_of(result.stdout), result.stderr
 
 
 @pytest.mark.parametrize("slope", [80.0, 160.0])

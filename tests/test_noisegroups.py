@@ -1,10 +1,10 @@
 """Grouped noise contributors of tools/noisegroups.tcl against files with known answers."""
 import math
 import pathlib
-import re
 import subprocess
 
 import pytest
+from figures import figures_of
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "noisegroups.tcl"
@@ -63,12 +63,7 @@ def good_entries(scale_total=1.0):
 def run(path):
     print(f"running noisegroups on {path.name}")
     result = subprocess.run(["tclsh", str(SCRIPT), str(path)], capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures, result.stderr
+    return result.returncode, figures_of(result.stdout), result.stderr
 
 
 def test_groups_add_known_powers(tmp_path):
@@ -114,23 +109,15 @@ def test_missing_file_fails(tmp_path):
     assert "not found" in stderr
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("index, value", [(3, "1.0e-9x"), (2, "nan")])
+def test_bad_value_fails(tmp_path, index, value):
     path = tmp_path / "noise_contributions.txt"
     entries = good_entries()
-    entries[3] = (entries[3][0], "1.0e-9x")
+    entries[index] = (entries[index][0], value)
     write(path, entries)
     code, figures, _ = run(path)
     assert code != 0
     assert not figures
-
-
-def test_nan_value_fails(tmp_path):
-    path = tmp_path / "noise_contributions.txt"
-    entries = good_entries()
-    entries[2] = (entries[2][0], "nan")
-    write(path, entries)
-    code, _, _ = run(path)
-    assert code != 0
 
 
 def test_missing_total_fails(tmp_path):
