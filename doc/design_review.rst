@@ -302,3 +302,51 @@ reading replaces it.
      - minor
      - The output copy is one element, twice N_2, as built.
      - Row output_dc at codes 0, 3 and 7.
+
+Element speed
+-------------
+
+The element bench was extended to print the HBTE's and the loopless device's bandwidths from
+30 nA to 10 uA at one copy's load and at R_2's load, as H1 asked. Its first run did not
+reproduce H1, and a faster element loop was tried against the element_pm rows and the HBTE's
+noise share. The change stays inside rota_hbte and keeps the plan's blocks, signal path and
+loop structure, so it was not put to a fresh reader. The element benches and the whole-filter
+sign-off cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - ID
+     - Finding
+     - Severity
+     - Action and the run that covers it
+   * - E1
+     - With N_k at half an element, R_2's gate carries less than an input diode's two copies, so
+       the loopless device is faster at R_2's load (4.8 MHz at 1 uA) than into two copies
+       (3.9 MHz). H1's halving does not occur. The HBTE's bandwidth hardly depends on its load
+       (3.6 and 3.7 MHz at 1 uA) but stays below the loopless device's under 10 uA.
+     - minor
+     - Recorded. The element bench prints both bandwidths at both loads and the datasheet plots
+       them (element, tt).
+   * - E2
+     - The HBTE's crossover is its element's g_m over the collector capacitance, which gave
+       2.7 MHz of bandwidth at 1 uA into two copies with 1.25 pF. A smaller capacitor alone (0.9 pF) took element_pm_16u to 48 degrees at tt.
+     - minor
+     - Taken: 0.72 pF in series with 1.8 kOhm of res_high_po_0p35, whose zero near 130 MHz
+       returns the phase. Bandwidth at R_2's load rises from 2.6 to 3.7 MHz at 1 uA and from
+       24 to 31 MHz at 10 uA at tt; the HBTE's excess noise falls from 0.87 to 0.62 of its
+       element's at 1 uA. element_pm_1u and element_pm_16u are at least 56.7 and 58.8 degrees
+       (element_loop at every corner). The drawn core was redrawn with it.
+   * - E3
+     - The faster loop lowers the element lag that the cutoff was centred with, by about 3% at
+       every corner (core_cutoff 978 kHz, 819 kHz and 1.108 MHz at tt, ss_cold and ff_hot).
+     - minor
+     - Not recentred: the least cutoff over ten samples at ss_cold stays at 786 kHz against
+       750 kHz (cutoff, extracted).
+   * - E4
+     - The HBTE peaks by about 20 dB near 180 kHz at 100 nA, which the loop-gain bench does not
+       predict.
+     - minor
+     - Open. Only an overload takes an element below 1 uA (class_a_margin); listed in
+       doc/failures.rst.

@@ -188,8 +188,10 @@ Start-up spike of the third revision
    At the end of the supply ramp the rail vr is still near 0 V for about 3 us, because its gate
    line is filtered to 46 kHz, while the gates of R_2 and of the output copy are already up. The
    output copy then sinks up to 61 uA at ss_cold (6 us after the ramp began, for about 3 us),
-   29 uA at tt and none at ff_hot (filter_tran, startup_peak_ua). The spike is not bounded. A
-   next stage must tolerate it, and the README says so.
+   29 uA at tt and none at ff_hot (filter_tran, startup_peak_ua). With the faster element loop
+   it is 61 uA at ss_cold and 13 uA at tt on the extracted core, and 105 uA at ss with low
+   passives (make crossings). The spike is not bounded. A next stage must tolerate it, and the
+   README says so.
 
 Whole filter lost at ss_cold on the raised rail
    With vr at 0.50 V the first HBTE had no headroom at 1.62 V and -40 C (PMOS pair tail and the
@@ -304,3 +306,57 @@ Margin rows in an analog configuration
    In a configuration of kind analog every row fails while its cells have no layout, so the
    schematic margin rows failed there. Their configuration is of kind models.
 
+
+Element speed, model and datasheet
+----------------------------------
+
+Element bench's one-copy load held two copies
+   The bandwidth labelled as one copy's load drove two W = 360 copies, which is the load of an
+   input diode (M_k). The bench now has a single-copy circuit for the sweep from 30 nA to
+   10 uA. The 1 uA figures hbte_bandwidth_hz and bare_bandwidth_hz keep the two-copy load.
+
+Loopless device faster at R_2's load than the earlier trial said
+   The earlier trial had the loopless device lose half its bandwidth at R_2's load. With N_k at
+   half an element, R_2's gate carries 1.5 elements against the bench's two, so the loopless
+   device is faster there (4.8 MHz against 3.9 MHz at 1 uA into two copies). The HBTE hardly
+   moves with its load, but below 10 uA it stays slower than the loopless device at both loads
+   (element bench, tt).
+
+Collector resistor too short for the rules
+   The lead resistor of the faster element loop was first 0.5 um of res_high_po_0p35, for which
+   Magic's generator draws a P+ poly.1a error. At 0.8 um (1.8 kOhm) the core is clean in DRC
+   and LVS and the loop keeps at least 53.9 degrees at every corner.
+
+HBTE peaking at 100 nA
+   The HBTE's response peaks by about 20 dB near 180 kHz at 100 nA (4 dB at 300 nA, 1 dB at
+   1 uA), with both the old and the faster loop, while the loop-gain bench broken between
+   collector and sense input gives 49 degrees there. The cause was not found. In operation the
+   least diode current at full scale is 1.17 uA or more (class_a_margin), so only an overload
+   takes an element through this range.
+
+DC leaking into the THD harmonics
+   The THD window held one sample more than four whole periods, so the 8 uA DC leaked about
+   2 nA into every harmonic. That read -43 dBc at a modulation index of 0.1 where the filter
+   gives -71 dBc, and about 3 dB high at 0.5. The bench function tone now takes the window's
+   mean out first, and its test holds an absent harmonic on 8 uA of DC under 0.5 nA.
+
+Cutoff measure voided by a broken filter
+   With the output expander broken the response never fell 3 dB, the cutoff measure failed and
+   the run was voided, so the planted fault was not counted as caught. The measure now starts
+   at -999 and filter_ac lists it in may_fail, so such a run prints fc_hz = -999 and fails
+   every cutoff row.
+
+Model too slow in Icarus
+   The first model took 70 us a step in Icarus, from many small function calls, so its check
+   would have run for minutes. The coefficients of each code are now computed once, the loop is
+   taken once a step in signal order from an extrapolated n_2, and a step costs about 8 us.
+   The loop order also makes the update second-order accurate (0.005% at code 7 when the step
+   is halved).
+
+Cutoff search in 0.1% steps
+   A plain bisection to 0.1% could not show a 0.01% change, and the C m fit could not meet its
+   0.02% test. The search now interpolates inside its last bracket.
+
+Pole table extrapolated below its first current
+   The interpolation of the element's lag ran on below the table's lowest current instead of
+   failing. Its test found it, and the script now fails outside the table.

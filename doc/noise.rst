@@ -183,6 +183,15 @@ the collector follow the gate at 100 kHz, which set THD at -39.6 dBc at ss_cold 
 60 us (doc/failures.rst). The elements run at 5 to 12 uA at the default code, where the excess
 is small.
 
+After the three attempts the HBTE got a faster loop for its speed at R_2's load (E2 in
+doc/design_review.rst): a 0.72 pF collector capacitor with a lead resistor in place of 1.25 pF.
+Its excess noise fell from 0.87 to 0.62 of the element's at 1 uA and from 0.20 to 0.18 at 10 uA
+(element_noise at tt), and the dynamic range moved by less than 0.05 dB: 53.15, 53.03 and
+52.77 dB at tt, ss_cold and ff_hot on the extracted core (``signoff run
+signoff/rota_logband.toml``) and 53.20, 53.08 and 52.83 dB on the schematic (``signoff run
+signoff/rota_logband_schematic.toml``). It was not made as an attempt on this row and is not
+counted as one.
+
 The analysis for an out-of-reach record rests on these three attempts, the trial runs and the
 fit in the plan, the third revision's review (V3), and the table above. Only the owner of the
 locked limits can mark the row out of reach; until then it stays in signoff/pending with its

@@ -59,8 +59,8 @@ set drive {
     return_s nfet_01v8     2    4    1  {e vss return}
 }
 # its resistors (name, l, segments, nets on the ends) and MIMs (name, side, top and bottom plate)
-set drive_r {track_r 300 12 {track track_filtered}}
-set drive_c {collector 25 {c vss} feed 30 {s amp}}
+set drive_r {track_r 300 12 {track track_filtered} lead 0.8 1 {c lead}}
+set drive_c {collector 19 {lead vss} feed 30 {s amp}}
 
 set ports {in gr2 vr itn vbn vbp vcp vcn vcref vrg rail_drive rail_shunt m1d m1s m2d m2s vdd vss}
 

@@ -6,9 +6,12 @@
 * W/L 1440 keeps IC near 0.01 at 10 uA, L 0.25 keeps DIBL near 3% per 50 mV
 xelement c g e vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
 
-* collector capacitor
-* 1.25 pF holds the crossover near 15 MHz at 8 uA, below the gate pole with three element gates
-xcollector c vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* collector capacitor with a lead resistor
+* 0.72 pF lifts the crossover to about 20 MHz at 8 uA. The resistor's zero near 130 MHz gives back
+* the phase that the smaller capacitor costs against the gate pole at 16 uA.
+xcollector lead vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 1.8 kOhm. At l 0.5 Magic's generator draws a P+ poly.1a error, at 0.8 it is clean.
+xlead c lead vss sky130_fd_pr__res_high_po_0p35 l=0.8
 
 * bias from vbn
 * a vbn unit four times as long, about 0.29 uA
@@ -31,7 +34,7 @@ xload_d load load vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xload_o fold load vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * narrow, so that fold sits near the load diode at every corner
 xcascode amp vcref fold vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.8 pF against about 2 pF at the collector sets the amplifier noise gain near 1
+* 1.8 pF, well above the collector capacitor, keeps the amplifier's noise gain low
 xfeed s amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate driver

@@ -35,7 +35,7 @@ cwire_c_ratio c_ratio 0 20f
 vratio ratio_drain 0 0.85
 xratio_copy ratio_drain g_ratio rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
 
-* small-signal transfer at 1 uA into two equal copies, one of them measured
+* small-signal transfer into an input diode's load, the two equal copies of M_k, one measured
 iac force c_ac dc 1u ac 1
 xac c_ac c_ac g_ac rail vbn vcref vdd 0 rota_hbte
 cwire_g_ac g_ac 0 20f
@@ -45,12 +45,46 @@ xac_copy ac_drain g_ac rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=
 xac_load ac_load g_ac rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
 vac_load ac_load 0 0.80
 
+* small-signal transfer into R_2's load, N_2 and the expander's copy, the latter measured
+* The emitter sits on the rail with the copies' sources, as in the other circuits, although
+* R_2's own emitter is on x2 in the core.
+ir2 force c_r2 dc 1u ac 1
+xr2 c_r2 c_r2 g_r2 rail vbn vcref vdd 0 rota_hbte
+cwire_g_r2 g_r2 0 40f
+cwire_c_r2 c_r2 0 20f
+vr2_copy r2_drain 0 0.80
+xr2_copy r2_drain g_r2 rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+xr2_half r2_half g_r2 rail 0 sky130_fd_pr__nfet_01v8_lvt w=180 l=0.25 nf=18 ad=26.1 as=27.55 pd=185.2 ps=195.5
+vr2_half r2_half 0 0.80
+
+* small-signal transfer into one copy's load
+ione force c_one dc 1u ac 1
+xone c_one c_one g_one rail vbn vcref vdd 0 rota_hbte
+cwire_g_one g_one 0 20f
+cwire_c_one c_one 0 20f
+vone_copy one_drain 0 0.80
+xone_copy one_drain g_one rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+
+ibare_one force d_bare_one dc 1u ac 1
+xbare_one d_bare_one d_bare_one rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+vbare_one_copy bare_one_drain 0 0.80
+xbare_one_copy bare_one_drain d_bare_one rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+
+* loopless element, an input diode's load
 ibare_ac force d_bare_ac dc 1u ac 1
 xbare_ac d_bare_ac d_bare_ac rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
 vbare_copy bare_drain 0 0.80
 xbare_copy bare_drain d_bare_ac rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
 xbare_load bare_load d_bare_ac rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
 vbare_load bare_load 0 0.80
+
+* loopless element, R_2's load
+ibare_r2 force d_bare_r2 dc 1u ac 1
+xbare_r2 d_bare_r2 d_bare_r2 rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+vbare_r2_copy bare_r2_drain 0 0.80
+xbare_r2_copy bare_r2_drain d_bare_r2 rail 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+xbare_r2_half bare_r2_half d_bare_r2 rail 0 sky130_fd_pr__nfet_01v8_lvt w=180 l=0.25 nf=18 ad=26.1 as=27.55 pd=185.2 ps=195.5
+vbare_r2_half bare_r2_half 0 0.80
 
 .control
 set num_threads=1
@@ -99,6 +133,21 @@ let hbte_gain = mag(i(vac_copy))
 let bare_gain = mag(i(vbare_copy))
 wrdata hbte_ac.txt hbte_gain
 wrdata bare_ac.txt bare_gain
+
+* bandwidth at both loads, 30 nA to 10 uA
+* The sweep runs last because alter leaves the AC sources at 10 uA.
+foreach level 30n 100n 300n 1u 3u 10u
+  alter @ione[dc] = $level
+  alter @ir2[dc] = $level
+  alter @ibare_one[dc] = $level
+  alter @ibare_r2[dc] = $level
+  ac dec 20 1k 1g
+  let hbte_copy_gain = mag(i(vone_copy))
+  let hbte_r2_gain = mag(i(vr2_copy))
+  let bare_copy_gain = mag(i(vbare_one_copy))
+  let bare_r2_gain = mag(i(vbare_r2_copy))
+  wrdata element_ac_{$level}.txt hbte_copy_gain hbte_r2_gain bare_copy_gain bare_r2_gain
+end
 .endc
 
 .end

@@ -86,7 +86,8 @@ echo "bandwidth_hz = $&f3db"
 tran 10n 40u 0 10n
 linearize i(vsense) v(xinput.drain) v(iin)
 define tone(sig, win, f) 2*sqrt((mean(sig*win*cos(2*pi*f*time))/mean(win))^2 + (mean(sig*win*sin(2*pi*f*time))/mean(win))^2)
-let iout = i(vsense)
+* take the DC out first, so that it cannot leak into the harmonics
+let iout = i(vsense) - mean(i(vsense)*(time ge 10u))/mean(time ge 10u)
 let win = time ge 10u
 let a1 = tone(iout, win, 100k)
 let a2 = tone(iout, win, 200k)

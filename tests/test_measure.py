@@ -34,7 +34,9 @@ def tones():
 def test_tone_amplitudes(tones):
     assert tones["a1"] == pytest.approx(3e-6, rel=5e-3)
     assert tones["a3"] == pytest.approx(0.5e-6, rel=1e-2)
-    assert tones["a2"] < 1e-8
+    # An absent harmonic on 8 uA of DC: a window a sample past whole periods leaked 2 nA here
+    # before the window mean was removed.
+    assert tones["a2"] < 5e-10
 
 
 def test_window_mean(tones):
@@ -64,9 +66,9 @@ def test_cutoff_of_known_butterworth():
     assert values["fc"] == pytest.approx(1 / (2 * math.pi * math.sqrt(1e-3 * 1e-9)), rel=5e-3)
 
 
-def test_cutoff_missing_gives_no_figure():
+def test_cutoff_missing_gives_a_failing_figure():
     values = run_deck("measure_cutoff_flat.spice")
-    assert "fc" not in values
+    assert values["fc"] == -999
 
 
 def loop_answer(poles, dc_gain):

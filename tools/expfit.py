@@ -14,6 +14,12 @@ TOLERANCE = 0.05
 MIN_FIT_POINTS = 5
 # Relative slack on the fit limits, so that a point written as 9.9999999e-09 still counts.
 EDGE = 1e-6
+# span of the datasheet's error table
+TABLE_LOW = 1e-9
+TABLE_HIGH = 30e-6
+# stepped AC currents, as the bench names its files
+LEVELS = [("30n", 30e-9), ("100n", 100e-9), ("300n", 300e-9), ("1u", 1e-6), ("3u", 3e-6), ("10u", 10e-6)]
+SERIES = [("hbte", "copy"), ("hbte", "r2"), ("bare", "copy"), ("bare", "r2")]
 
 
 class SweepError(Exception):
@@ -112,16 +118,17 @@ def analyse_dc(path):
     check_sweep(path, current, vge)
     slope, intercept, inside = fit_exponential(current, vge)
     error = relative_error(current, vge, slope, intercept)
-    return {
+    figures = {
         "error_pct": 100 * np.max(np.abs(error[inside])),
         "decades": widest_span(current, error),
         "mv_per_decade": 1e3 * math.log(10) / slope,
     }
+    return figures, current, 100 * error
 
 
-def bandwidth(path):
+def bandwidth(path, column="_gain"):
     """-3 dB frequency and peaking of the gain against its value at the lowest frequency."""
-    frequency, gain = read_table(path, ["frequency", "_gain"])
+    frequency, gain = read_table(path, ["frequency", column])
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise SweepError(f"{path}: frequency is not positive and rising")
     if np.any(gain <= 0):
@@ -137,44 +144,96 @@ def bandwidth(path):
     return corner, float(np.max(level))
 
 
+def load_sweeps(directory):
+    """Bandwidth and peaking of every device and load at every stepped current."""
+    table = []
+    figures = {}
+    for suffix, current in LEVELS:
+        path = os.path.join(directory, f"element_ac_{suffix}.txt")
+        progress(f"reading {path}")
+        row = [current]
+        for device, load in SERIES:
+            corner, peaking = bandwidth(path, f"{device}_{load}_gain")
+            figures[f"{device}_bw_{load}_{suffix}_hz"] = corner
+            if device == "hbte":
+                figures[f"hbte_peaking_{load}_{suffix}_db"] = peaking
+            row.append(corner)
+        table.append(row)
+    return figures, table
+
+
+def fit_table(curves):
+    """Signed error of both devices from their own fits, in %, at the shared sweep points."""
+    (hbte_current, hbte_error), (bare_current, bare_error) = curves
+    if len(hbte_current) != len(bare_current) or not np.allclose(hbte_current, bare_current, rtol=EDGE, atol=0):
+        raise SweepError("the HBTE and loopless sweeps do not share their currents")
+    keep = (hbte_current >= TABLE_LOW * (1 - EDGE)) & (hbte_current <= TABLE_HIGH * (1 + EDGE))
+    return np.column_stack([hbte_current[keep], hbte_error[keep], bare_error[keep]])
+
+
+def write_table(path, source, columns, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# written by tools/expfit.py from {source}\n")
+        handle.write(f"# {' '.join(columns)}\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the element sweeps and print their figures.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder with the sweep files (default: $SIGNOFF_DIR)")
+                        help="folder with the sweep files, where the tables are written (default: $SIGNOFF_DIR)")
     for name in ("hbte-dc", "bare-dc", "hbte-ac", "bare-ac"):
         parser.add_argument(f"--{name}", help=f"{name.replace('-', ' ')} file, overrides --dir")
     args = parser.parse_args(argv)
 
     # locate the files
+    if not args.dir:
+        print("expfit: no --dir and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
     paths = {}
     for name in ("hbte_dc", "bare_dc", "hbte_ac", "bare_ac"):
         given = getattr(args, name)
-        if given is None:
-            if not args.dir:
-                print("expfit: no --dir and no SIGNOFF_DIR", file=sys.stderr)
-                return 2
-            given = os.path.join(args.dir, f"{name}.txt")
-        paths[name] = given
+        paths[name] = given if given is not None else os.path.join(args.dir, f"{name}.txt")
 
     # compute every figure before printing any
     try:
         figures = {}
+        curves = []
         for device in ("hbte", "bare"):
             progress(f"fitting {paths[device + '_dc']}")
-            result = analyse_dc(paths[device + "_dc"])
+            result, current, error = analyse_dc(paths[device + "_dc"])
+            curves.append((current, error))
             for key, value in result.items():
                 figures[f"{device}_{key}"] = value
             progress(f"reading {paths[device + '_ac']}")
             corner, peaking = bandwidth(paths[device + "_ac"])
             figures[f"{device}_bandwidth_hz"] = corner
             figures[f"{device}_peaking_db"] = peaking
+        fit_rows = fit_table(curves)
+        stepped, bandwidth_rows = load_sweeps(args.dir)
+        figures.update(stepped)
     except SweepError as problem:
         print(f"expfit: {problem}", file=sys.stderr)
         return 1
 
-    for name in ("hbte_error_pct", "hbte_decades", "bare_error_pct", "bare_decades",
-                 "hbte_bandwidth_hz", "bare_bandwidth_hz", "hbte_peaking_db", "bare_peaking_db",
-                 "hbte_mv_per_decade", "bare_mv_per_decade"):
+    # tables for the datasheet
+    fit_path = os.path.join(args.dir, "element_fit.txt")
+    progress(f"writing {fit_path}")
+    write_table(fit_path, f"{os.path.basename(paths['hbte_dc'])} and {os.path.basename(paths['bare_dc'])}",
+                ["current_a", "hbte_error_pct", "bare_error_pct"], fit_rows)
+    bandwidth_path = os.path.join(args.dir, "element_bandwidth.txt")
+    progress(f"writing {bandwidth_path}")
+    write_table(bandwidth_path, "element_ac_*.txt",
+                ["current_a"] + [f"{device}_{load}_hz" for device, load in SERIES], bandwidth_rows)
+
+    # print the figures
+    names = ["hbte_error_pct", "hbte_decades", "bare_error_pct", "bare_decades",
+             "hbte_bandwidth_hz", "bare_bandwidth_hz", "hbte_peaking_db", "bare_peaking_db",
+             "hbte_mv_per_decade", "bare_mv_per_decade"]
+    names += [f"{device}_bw_{load}_{suffix}_hz" for device, load in SERIES for suffix, _ in LEVELS]
+    names += [f"hbte_peaking_{load}_{suffix}_db" for load in ("copy", "r2") for suffix, _ in LEVELS]
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -1,4 +1,4 @@
-measure_cutoff_flat: a flat response has no cutoff, so the measure must fail
+measure_cutoff_flat: a flat response has no cutoff, so the measure must print -999
 I1 0 a dc 0 ac 1
 R1 a 0 1k
 .control

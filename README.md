@@ -22,45 +22,49 @@ capacitance sets its speed.
 
 ## Results
 
-The figures come from three sign-off runs of the third revision at tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low), at code 3 unless a code
-is named. Each cell gives the least, the tt and the greatest figure over the corners.
+The figures come from sign-off runs at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high)
+and ff_hot (1.98 V, 85 C, passives low), at code 3 unless a code is named. Each cell gives the
+least, the tt and the greatest figure over the corners (for THD the best, tt and worst).
 
-- Schematic: `signoff run signoff/rota_logband.toml --only spec` before the core's layout key
-  was added, and `signoff run signoff/rota_logband_schematic.toml` for the rows that read device
-  operating points.
+- Schematic: `signoff sim signoff/rota_logband.toml loops filter_ac filter_tran filter_thd
+  filter_noise model --schematic`, and `signoff run signoff/rota_logband_schematic.toml` for the
+  rows that read device operating points.
 - Extracted: `signoff run signoff/rota_logband.toml` after `make layout`, with the drawn core's
   flat extraction (capacitance only) in the schematic top level. Its report calls the rows "met
   on the schematic" because the top level is a schematic; the core it simulates is the
   extraction in build/signoff/rota_logband/netlists/rota_core.spice.
-- Model: the real-number model is not built yet, so that column is empty.
+- Model: the model bench of the extracted run, which fills the real-number model from block
+  runs at each corner and runs it in Icarus (no mismatch).
 
-| Row | Specification | Schematic min / tt / max | Extracted min / tt / max | Status |
-|---|---|---|---|---|
-| HBTE error from its exponential, 10 nA to 10 uA (tt) | at most 5% | 4.71% (loopless device 4.77%) | schematic only (the HBTE is not drawn alone) | met |
-| HBTE local-loop phase margin at 1 uA | at least 45 deg | 62.7 / 63.3 / 64.6 deg | schematic only | met |
-| HBTE local-loop phase margin at 16, 23 and 28 uA | at least 45 deg | 50.6 / 53.6 / 56.2 deg | schematic only | met |
-| Phase margin of the other loops | at least 45 deg | 57.8 / 60.4 / 64.9 deg | 57.7 / 60.4 / 64.9 deg | met |
-| Passband gain at 100 kHz | -2 dB to 2 dB | -0.74 / -0.23 / +0.03 dB | -0.49 / -0.22 / -0.12 dB | met |
-| Rejection at 4 MHz against 100 kHz | at least 18 dB | 23.7 / 24.8 / 25.5 dB | 24.5 / 25.3 / 25.3 dB | met |
-| Start-up to 1% after the supply ramp | at most 50 us | 35.7 / 41.3 / 47.1 us | 35.7 / 41.3 / 47.1 us | met |
-| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 796 / 963 to 1008 / 1146 kHz | 783 / 947 to 1039 / 1166 kHz | met |
-| Cutoff at code 0 (stretch) | 187.5 kHz to 312.5 kHz | 221 / 267 / 310 kHz | 220 / 266 / 307 kHz | met |
-| Cutoff at code 7 (stretch) | 1.5 MHz to 2.5 MHz | 1.82 / 2.19 / 2.46 MHz | 1.85 / 2.20 / 2.43 MHz | met |
-| THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -55.9 / -53.0 / -44.4 dBc | -55.6 / -52.3 / -43.8 dBc | met (stretch -46 dBc missed at ss_cold) |
-| Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 52.85 / 53.20 / 53.20 dB | 52.76 / 53.12 / 53.12 dB | open |
-| Power at tt | at most 360 uW | 342 uW | 342 uW | met |
-| Model cutoff against the transistors | within 5% | no model yet | no model yet | open |
-| Least D_1, D_2 current at full scale, 0.9 f_c and 1.41 f_c (project) | at least 0.25 uA | 1.04 / 1.04 / 1.32 uA | not run | met |
-| Least V_DS - V_DSsat of the state sinks, code 7, full scale (project) | at least 50 mV | 110 / 169 / 248 mV | not run | met |
-| Least V_DS of the input common-gate device (project) | at least 0.1 V | 0.138 / 0.498 / 0.839 V | 0.138 / 0.498 / 0.839 V | met |
-| DC current of iout, codes 0, 3, 7 (project) | 7 uA to 9 uA | 7.27 / 7.95 to 8.11 / 8.79 uA | 7.54 / 7.94 to 8.11 / 8.54 uA | met |
+| Row | Specification | Schematic min / tt / max | Extracted min / tt / max | Model min / tt / max | Status |
+|---|---|---|---|---|---|
+| HBTE error from its exponential, 10 nA to 10 uA (tt) | at most 5% | 4.71% (loopless device 4.77%) | schematic only (the HBTE is not drawn alone) | | met |
+| HBTE local-loop phase margin at 1 uA | at least 45 deg | 56.7 / 57.3 / 58.6 deg | schematic only | | met |
+| HBTE local-loop phase margin at 16 uA | at least 45 deg | 58.8 / 58.9 / 59.4 deg | schematic only | | met |
+| Phase margin of the other loops | at least 45 deg | 57.8 / 60.4 / 64.9 deg | 57.7 / 60.4 / 64.9 deg | | met |
+| Passband gain at 100 kHz | -2 dB to 2 dB | -0.77 / -0.25 / +0.02 dB | -0.52 / -0.24 / -0.14 dB | | met |
+| Rejection at 4 MHz against 100 kHz | at least 18 dB | 23.1 / 24.5 / 25.7 dB | 23.5 / 24.5 / 25.1 dB | | met |
+| Start-up to 1% after the supply ramp | at most 50 us | 35.7 / 41.3 / 47.1 us | 35.7 / 41.3 / 47.2 us | | met |
+| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 775 / 934 to 1008 / 1140 kHz | 786 / 950 to 1011 / 1137 kHz | 813 / 976 / 1110 kHz | met |
+| Cutoff at code 0 (stretch) | 187.5 kHz to 312.5 kHz | 216 / 260 / 302 kHz | 215 / 259 / 299 kHz | 200 / 240 / 274 kHz | met |
+| Cutoff at code 7 (stretch) | 1.5 MHz to 2.5 MHz | 1.73 / 2.09 / 2.36 MHz | 1.78 / 2.14 / 2.40 MHz | 1.65 / 1.99 / 2.26 MHz | met |
+| Model cutoff against the transistors, code 3 | within 5% | 0.81 / 0.81 / 1.45% | 0.98 / 0.98 / 1.61% | | met |
+| THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -58.0 / -58.0 / -45.7 dBc | -56.5 / -56.5 / -45.0 dBc | not modelled | met (stretch -46 dBc missed at ss_cold) |
+| Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 52.83 / 53.20 / 53.20 dB | 52.77 / 53.15 / 53.15 dB | | open |
+| Power at tt | at most 360 uW | 342 uW | 342 uW | | met |
+| Least D_1, D_2 current at full scale, 0.9 f_c and 1.41 f_c (project) | at least 0.25 uA | 1.17 / 1.17 / 1.48 uA | not run | | met |
+| Least V_DS - V_DSsat of the state sinks, code 7, full scale (project) | at least 50 mV | 113 / 172 / 251 mV | not run | | met |
+| Least V_DS of the input common-gate device (project) | at least 0.1 V | 0.138 / 0.498 / 0.839 V | 0.138 / 0.498 / 0.839 V | | met |
+| DC output current, codes 0, 3, 7 (project) | 7 uA to 9 uA | 7.27 / 7.95 to 8.11 / 8.79 uA | 7.54 / 7.94 to 8.11 / 8.54 uA | | met |
 
 The last four rows are the project's own. The class-A and sink rows read each device's own
 current and saturation voltage, which the extraction renumbers, so they are judged on the
-schematic only. Rows not met, and parts not built yet, are listed with their best figures and
-reasons in signoff/pending, which CI prints. The noise budget and the three attempts on the
-dynamic range are in doc/noise.rst.
+schematic only. The planted circuit faults (a DAC branch drawn with one unit too few, caught by
+the cutoff row, and the output cascode's gate on the wrong line, caught by output_dc) are
+[[fault]] entries of signoff/rota_logband.toml. Rows not met are listed with their best figures
+and reasons in signoff/pending, which CI prints. The noise budget and the three attempts on the
+dynamic range are in doc/noise.rst. The datasheet, doc/datasheet.rst, gives the cutoff at every
+code and corner, power at every code, the element's speed at its loads and the main curves.
 
 ## The drawn core
 
@@ -73,10 +77,10 @@ The bias block, the input buffer and the expander stay schematic.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 390,805 um2 (0.39 mm2, bounding box) | `signoff run signoff/rota_core.toml` |
+| Area | 388,954 um2 (0.39 mm2, bounding box) | `signoff run signoff/rota_core.toml` |
 | DRC (KLayout and Magic rules) | clean | `signoff run signoff/rota_core.toml` |
 | LVS against spice/rota_core.spice | clean | `signoff run signoff/rota_core.toml` |
-| Cutoff of the core alone, bench bias lines (core_cutoff), tt / ss_cold / ff_hot | 1.008 MHz / 843 kHz / 1.139 MHz (limit 750 kHz to 1.25 MHz) | `signoff run signoff/rota_core.toml` |
+| Cutoff of the core alone, bench bias lines (core_cutoff), tt / ss_cold / ff_hot | 978 kHz / 819 kHz / 1.108 MHz (limit 750 kHz to 1.25 MHz) | `signoff run signoff/rota_core.toml` |
 | Planted layout fault (one copy's gate on the other cell's diode) | caught by LVS | `signoff run signoff/rota_core.toml` |
 
 ![rota_core layout](doc/rota_core_layout.png)
@@ -88,8 +92,8 @@ the picture above with KLayout.
 ## Getting started
 
 You need the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, Magic and Netgen,
-KLayout for the layout picture, Tcl, Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While rows
+Icarus Verilog for the model, KLayout for the layout picture, gnuplot for the datasheet's
+curves, Tcl, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While rows
 stand in signoff/pending, a run ends in SIGNOFF OPEN.
 
 Run every bench once at the typical corner:
@@ -100,8 +104,17 @@ Run the tests:
 
     make test
 
+Fill the real-number model from block runs at one point and print its cutoff at every code:
+
+    make model CORNER=ss VDD=1.62 TEMP=-40
+
 Other targets: `make element` sweeps one HBTE and its loopless device and prints the fit,
-the decades within 5% and the bandwidths; `make blocks` runs the bias and input-buffer benches
+the decades within 5% and the bandwidths at one copy's load and at R_2's load from 30 nA to
+10 uA; `make model-check` runs the model's self-check; `make records` makes the records that
+are too long for CI (model parameters at the three corners, the cutoff of the transistors and
+of the model at every code and corner, the model's THD against modulation index and its
+full-scale step) into build/records/ and build/model/; `make plots` runs the datasheet's
+curves on the extracted core and writes the PNGs in doc/; `make blocks` runs the bias and input-buffer benches
 at one point; `make layout`, `make lvs` and `make plot-layout` draw, check and picture the core;
 `make signoff` runs the sign-off of the whole filter; `make crossings` runs every bench at the
 crossings of the ranges (see below). `.ci/run` installs what it needs, runs the tests, draws
@@ -139,7 +152,7 @@ noise and errors cancel in the cell gain I_r / I_D.
 
 | Block | Contents |
 |---|---|
-| rota_hbte | element nfet_01v8_lvt W=360 L=0.25, PMOS-input servo amplifier with an output cascode, PMOS follower with a floor and a bias that tracks the element at about one times, collector and feed capacitors |
+| rota_hbte | element nfet_01v8_lvt W=360 L=0.25, PMOS-input servo amplifier with an output cascode, PMOS follower with a floor and a bias that tracks the element at about one times, collector capacitor with a lead resistor, feed capacitor |
 | rota_core | cells 1 and 2, copies with regulated cascodes, loop mirror with a tracking cascode bias, I_Y, sinks and readout units, tuning and rail-gate filters, rail driver |
 | rota_input | regulated cascode at vinref, filtered I_B source, cascoded lvt PMOS mirror, vinref filter |
 | rota_bias | reference, bias lines, binary DAC with the 25:4 mirror into itn, vcref, vinref, rail reference and the vrg amplifier |
@@ -165,12 +178,31 @@ Repeat unit devices rather than widening them: the kit's binned models do not sc
 current with W across bins. In a DC operating point at tt made while rota_bias was designed, an
 nfet_01v8 W=16 nf=8 carried 14% more than eight W=2 units.
 
+## Model
+
+model/rota_logband_model.sv is a real-number SystemVerilog model of the whole filter. It reads
+like the circuit's equations: each cell's state follows C m U_T dp_k/dt = lambda_M I_k - I_D p_k,
+N_2 closes the loop into D_1, the loop mirror drives D_2 less I_Y, the expander copies N_2 and
+removes I_B - I_Y, and each element's lag is a first-order pole. It runs in Icarus with a fixed
+1 ns step, and model/rota_logband_tb.sv measures its cutoff, passband gain, THD and step response.
+
+tools/model.tcl fills it at each corner from block runs through the corner's models and cells:
+I_T at each code from the bias block (tb/model_blocks.spice), I_B and the expander's gain and
+offset from the same deck, the element's lag at its three loads over current
+(tb/model_element.spice), and the core's cutoff with bench bias lines (tb/core_ac.spice), from
+which C m is fitted with the model's own equations. It then runs the whole filter's filter_ac at
+the default code and prints fc_error_pct, the model's error against that cutoff. In sign-off
+this is the bench model of signoff/rota_logband.toml, and `make model` runs it at one point.
+The model is within 1.61% at code 3 at every corner, within 2.5% from code 1 to 5, and 5.7% to
+8.6% low at codes 0 and 7 (doc/datasheet.rst). Its elements are ideal exponentials, so it
+carries no distortion.
+
 ## Notes for the next stage
 
 - At power-up the output sinks a spike while the rail vr is still coming up: up to 61 uA for
-  about 3 us at ss_cold, 29 uA at tt and up to 102 uA at ss with low passives, 5 to 8 us after
-  the supply ramp starts (filter_tran and make crossings, startup_peak_ua). The next stage must
-  tolerate it (doc/failures.rst).
+  about 3 us at ss_cold and 13 uA at tt (filter_tran, extracted run, startup_peak_ua), and up to
+  105 uA at ss with low passives (make crossings, schematic). The next stage must tolerate it
+  (doc/failures.rst).
 - The DC output current is 7.3 uA to 8.8 uA over the corners and codes on the schematic.
 
 ## Crossings
@@ -187,10 +219,11 @@ build/crossing_*.log. Its results are recorded in doc/crossings.rst.
 | spice/ | one subcircuit a file |
 | tb/ | benches, bench parts and the measurement functions they share |
 | layout/ | the Magic script that draws the core, and the KLayout script of its picture |
-| tools/ | expfit.py (exponential fit and decade count), noisegroups.tcl (grouped noise contributors), simconfig.tcl (configuration for make sim) |
+| model/ | the real-number SystemVerilog model and its Icarus bench |
+| tools/ | expfit.py (exponential fit and decade count), noisegroups.tcl (grouped noise contributors), simconfig.tcl (configurations for make sim and make plots), model.tcl and model_lib.tcl (the model bench), cutoff_table.tcl (cutoff against code), plots.tcl (the datasheet's curves), device_area.tcl (device area of each block) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, failures, noise, crossings, the layout picture |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | datasheet and its curves, design review, failures, noise, crossings, the layout picture |
+| tests/ | tests of the measurement code and of the model, with their inputs and the planted faults in tests/cases/ |
 
 signoff/rota_logband.toml judges the whole filter with the extracted core,
 signoff/rota_logband_schematic.toml the rows that read device operating points on the
