@@ -110,7 +110,7 @@ Fill the real-number model from block runs at one point and print its cutoff at 
 
 Other targets: `make element` sweeps one HBTE and its loopless device and prints the fit,
 the decades within 5% and the bandwidths at one copy's load and at R_2's load from 30 nA to
-10 uA; `make model-check` runs the model's self-check; `make records` makes the records that
+10 uA, which sign-off also prints as the stretch rows element_bw_*; `make model-check` runs the model's self-check; `make records` makes the records that
 are too long for CI (model parameters at the three corners, the cutoff of the transistors and
 of the model at every code and corner, the model's THD against modulation index and its
 full-scale step) into build/records/ and build/model/; `make plots` runs the datasheet's
