@@ -405,8 +405,8 @@ from the element bench on the HBTE's schematic at tt (``make plots``, which runs
 
 R_2's load is N_2 (half an element) and the output copy (one element); one copy's load is one
 element. The sign-off run prints these bandwidths at every corner as the stretch rows
-element_bw_* of signoff/rota_logband.toml. The HBTE's bandwidth is set by its loop and hardly moves with its load, while the
-loopless device slows by a quarter from one copy to R_2's load. At these loads the loopless
+element_bw_* of signoff/rota_logband.toml. The HBTE's bandwidth is set by its loop and hardly
+moves with its load, while the loopless device slows by a quarter from one copy to R_2's load. At these loads the loopless
 device is still the faster of the two. The HBTE's phase margin is at least 56.7 deg at 1 uA and
 58.8 deg at 16 uA at every corner (element_loop, schematic), and it peaks by about 20 dB near
 180 kHz at 100 nA, a current that only an overload reaches in operation.

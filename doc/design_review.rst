@@ -331,7 +331,9 @@ sign-off cover it.
        them (element, tt).
    * - E2
      - The HBTE's crossover is its element's g_m over the collector capacitance, which gave
-       2.7 MHz of bandwidth at 1 uA into two copies with 1.25 pF. A smaller capacitor alone (0.9 pF) took element_pm_16u to 48 degrees at tt.
+       2.7 MHz of bandwidth at 1 uA into two copies with 1.25 pF. A smaller capacitor alone
+       (0.9 pF) took element_pm_16u to 48 degrees at tt (element_loop on a trial copy of the
+       HBTE outside the repository, tt only).
      - minor
      - Taken: 0.72 pF in series with 1.8 kOhm of res_high_po_0p35, whose zero near 130 MHz
        returns the phase. Bandwidth at R_2's load rises from 2.6 to 3.7 MHz at 1 uA and from

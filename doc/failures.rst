@@ -329,15 +329,17 @@ Collector resistor too short for the rules
 
 HBTE peaking at 100 nA
    The HBTE's response peaks by about 20 dB near 180 kHz at 100 nA (4 dB at 300 nA, 1 dB at
-   1 uA), with both the old and the faster loop, while the loop-gain bench broken between
-   collector and sense input gives 49 degrees there. The cause was not found. In operation the
+   1 uA), with both the old and the faster loop (element bench at tt). A trial copy of
+   element_loop run at 100 nA on the old loop, outside the repository, gave 49 degrees at tt,
+   which predicts far less peaking. The cause was not found. In operation the
    least diode current at full scale is 1.17 uA or more (class_a_margin), so only an overload
    takes an element through this range.
 
 DC leaking into the THD harmonics
    The THD window held one sample more than four whole periods, so the 8 uA DC leaked about
-   2 nA into every harmonic. That read -43 dBc at a modulation index of 0.1 where the filter
-   gives -71 dBc, and about 3 dB high at 0.5. The bench function tone now takes the window's
+   2 nA into every harmonic. In a plot run at tt that read -43 dBc at a modulation index of 0.1
+   where the filter gives -71 dBc; at 0.5 the leak alone reads about -57 dBc beside the
+   filter's -56 dBc, so the sign-off THD read high. The bench function tone now takes the window's
    mean out first, and its test holds an absent harmonic on 8 uA of DC under 0.5 nA.
 
 Cutoff measure voided by a broken filter
@@ -360,3 +362,18 @@ Cutoff search in 0.1% steps
 Pole table extrapolated below its first current
    The interpolation of the element's lag ran on below the table's lowest current instead of
    failing. Its test found it, and the script now fails outside the table.
+
+Icarus limits in the model
+   Icarus 13 has no associative arrays, no tolower or getc on strings and no foreach over a
+   string, took the wrong branch of a case on a string, crashed when an array element was a
+   task output, and did not clear local arrays of automatic functions between calls. The
+   parameter reader avoids these constructs and clears its arrays itself.
+
+Parameter header not found
+   The model's parameter definitions were an include file, which iverilog did not find without
+   -I when the model bench built it from the project's root. They are a package at the top of
+   the model file.
+
+Noise plot refused a full sweep
+   The noise-density plot wanted at least 100 points, but 1 kHz to 10 MHz at 20 points a decade
+   gives 81, so make plots failed. The minimum is 80.
