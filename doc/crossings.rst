@@ -2,9 +2,10 @@ Crossings
 =========
 
 Sign-off runs the three corners of the specification. ``make crossings`` runs every bench once,
-on the schematic, without mismatch, at the crossings of the ranges that those corners do not
-cover, and at slow and cold again for reference. The figures below come from that run of the
-circuit with the faster element loop, at code 3 unless a code is named. Power is bound at tt
+on the schematic, at the crossings of the ranges that those corners do not cover, and at slow
+and cold again for reference. Only the forty-sample cutoff row runs with mismatch. The figures
+below come from that run of the circuit with the recentred cutoff (45:7 mirror into itn), at
+code 3 unless a code is named. Power is bound at tt
 only and is given for reference.
 
 .. list-table::
@@ -26,63 +27,70 @@ only and is given for reference.
      - 57.2
      - 63.9
    * - Cutoff at codes 0, 3, 7 (kHz)
-     - 216, 802, 1731
-     - 293, 1063, 2312
-     - 297, 1113, 2454
-     - 227, 823, 1769
+     - 221, 825, 1792
+     - 301, 1094, 2392
+     - 305, 1146, 2544
+     - 233, 847, 1829
+   * - Cutoff at code 3 over 40 mismatch samples (kHz)
+     - 761 to 881
+     - 1024 to 1152
+     - 1068 to 1213
+     - 786 to 896
    * - Passband gain at 100 kHz (dB)
-     - -0.77
+     - -0.76
      - -0.29
      - -0.28
      - -0.27
    * - Rejection at 4 MHz (dB)
-     - 25.7
-     - 23.6
-     - 22.2
-     - 26.9
+     - 25.3
+     - 23.1
+     - 21.7
+     - 26.5
    * - Start-up (us)
-     - 47.1
-     - 36.1
-     - 34.6
-     - 48.2
+     - 47.3
+     - 36.0
+     - 34.9
+     - 48.3
    * - Output peak during start-up (uA)
      - 61.1
      - 8.2
-     - 104.7
+     - 104.6
      - 7.7
    * - THD at 100 kHz, m = 0.5 (dBc)
      - -45.7
-     - -60.7
+     - -60.6
      - -56.9
      - -54.4
    * - Dynamic range, .noise estimate (dB)
-     - 53.1
-     - 52.7
      - 53.3
      - 52.8
+     - 53.4
+     - 53.0
    * - Least D_1, D_2 current at full scale (uA)
-     - 1.21
-     - 1.51
-     - 1.06
-     - 1.35
+     - 1.15
+     - 1.49
+     - 1.04
+     - 1.29
    * - Least V_DS of the input common-gate device (V)
      - 0.138
      - 0.479
      - 0.430
      - 0.567
    * - DC current of iout at codes 0, 3, 7 (uA)
-     - 7.27, 7.54, 7.80
-     - 8.26, 8.21, 8.26
-     - 8.03, 8.08, 8.27
-     - 7.74, 7.69, 7.81
+     - 7.27, 7.55, 7.81
+     - 8.25, 8.22, 8.25
+     - 8.03, 8.09, 8.28
+     - 7.73, 7.69, 7.81
    * - Power (uW)
-     - 239
-     - 358
-     - 336
-     - 349
+     - 242
+     - 363
+     - 340
+     - 354
 
 Every row of the specification holds at these points except the dynamic range, which misses
-everywhere as it does at the sign-off corners. The stretch rows of the cutoff at codes 0 and 7
-hold at these points too. The sinks' headroom at code 7 was not run at these points, because
-make sim runs filter_margins at code 3 only (least V_DS - V_DSsat there: 0.36, 0.26, 0.32 and
+everywhere as it does at the sign-off corners. Every one of the forty mismatch samples meets
+the cutoff window at each point. The stretch row of the cutoff at code 0 holds at these points,
+and so does the one at code 7 except at ss with low passives, where the cutoff at code 7 is
+2.544 MHz against 2.5 MHz. The sinks' headroom at code 7 was not run at these points, because
+make sim runs filter_margins at code 3 only (least V_DS - V_DSsat there: 0.35, 0.25, 0.32 and
 0.28 V). The start-up peak is the spike described in doc/failures.rst.

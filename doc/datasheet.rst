@@ -5,7 +5,7 @@ rota-logband is a second-order Butterworth low-pass filter for the I or Q baseba
 narrowband 2.4 GHz receiver, built on SKY130. It takes the mixer's output as a current, filters
 it in the log domain, and sinks the filtered current from your next stage. A 3-bit code sets the
 cutoff from 250 kHz to 2 MHz, 1 MHz at the default code 3. It runs from 1.62 V to 1.98 V over
--40 C to 85 C and draws 342 uW at the typical corner and default code.
+-40 C to 85 C and draws 346 uW at the typical corner and default code.
 
 Inside, two Bernoulli cells on 91 pF MIM capacitors form the Butterworth loop, and every
 translinear element is a high-bandwidth translinear element (HBTE): a wide nfet_01v8_lvt in weak
@@ -106,72 +106,76 @@ same corners, both run by ``make records`` (table in build/records/cutoff_table.
      - ff_hot, extracted
      - ff_hot, model
    * - 0
-     - 259 kHz
-     - 240 kHz
-     - 215 kHz
-     - 200 kHz
-     - 299 kHz
-     - 274 kHz
+     - 265 kHz
+     - 248 kHz
+     - 220 kHz
+     - 206 kHz
+     - 307 kHz
+     - 282 kHz
    * - 1
-     - 485 kHz
-     - 483 kHz
-     - 403 kHz
-     - 403 kHz
-     - 551 kHz
-     - 549 kHz
+     - 498 kHz
+     - 497 kHz
+     - 414 kHz
+     - 415 kHz
+     - 566 kHz
+     - 566 kHz
    * - 2
-     - 719 kHz
-     - 728 kHz
-     - 599 kHz
-     - 607 kHz
-     - 813 kHz
-     - 828 kHz
+     - 739 kHz
+     - 750 kHz
+     - 616 kHz
+     - 625 kHz
+     - 836 kHz
+     - 853 kHz
    * - 3
-     - 967 kHz
-     - 976 kHz
-     - 805 kHz
-     - 813 kHz
-     - 1.092 MHz
-     - 1.110 MHz
+     - 996 kHz
+     - 1.006 MHz
+     - 829 kHz
+     - 838 kHz
+     - 1.125 MHz
+     - 1.143 MHz
    * - 4
-     - 1.232 MHz
-     - 1.226 MHz
-     - 1.024 MHz
-     - 1.021 MHz
-     - 1.390 MHz
-     - 1.394 MHz
+     - 1.271 MHz
+     - 1.264 MHz
+     - 1.057 MHz
+     - 1.053 MHz
+     - 1.434 MHz
+     - 1.437 MHz
    * - 5
-     - 1.516 MHz
-     - 1.479 MHz
-     - 1.258 MHz
-     - 1.231 MHz
-     - 1.707 MHz
-     - 1.681 MHz
+     - 1.566 MHz
+     - 1.524 MHz
+     - 1.300 MHz
+     - 1.269 MHz
+     - 1.764 MHz
+     - 1.732 MHz
    * - 6
-     - 1.819 MHz
-     - 1.733 MHz
-     - 1.509 MHz
-     - 1.442 MHz
-     - 2.043 MHz
-     - 1.969 MHz
+     - 1.882 MHz
+     - 1.787 MHz
+     - 1.561 MHz
+     - 1.487 MHz
+     - 2.113 MHz
+     - 2.030 MHz
    * - 7
-     - 2.141 MHz
-     - 1.988 MHz
-     - 1.776 MHz
-     - 1.655 MHz
-     - 2.397 MHz
-     - 2.260 MHz
+     - 2.218 MHz
+     - 2.050 MHz
+     - 1.840 MHz
+     - 1.706 MHz
+     - 2.479 MHz
+     - 2.330 MHz
 
-The passband gain is -0.32 dB to -0.20 dB at tt, -0.77 dB to -0.39 dB at ss_cold and -0.20 dB to
--0.09 dB at ff_hot over the codes (the same runs). The model agrees with the transistors within
-2.5% from code 1 to code 5. At code 0 it reads 6.6% to 8.6% low and at code 7 5.7% to 7.1% low,
+The passband gain is -0.35 dB to -0.20 dB at tt, -0.76 dB to -0.38 dB at ss_cold and -0.20 dB to
+-0.10 dB at ff_hot over the codes (the same runs). The model agrees with the transistors within
+2.7% from code 1 to code 5. At code 0 it reads 6.2% to 8.1% low and at code 7 6.0% to 7.6% low,
 because the transistors' cutoff rises faster than (code + 1) at both ends of the range and the
 model holds one C m for every code. The specification holds the model to 5% at the default code
-only, where it is within 1.61%.
+only, where it is within 1.65%.
 
-The cutoff is given before trim. The specification's row allows 1 MHz within 25% at the default
-code at every corner with mismatch; over ten mismatch samples a corner the extracted filter
-gives 786 kHz to 1.137 MHz.
+The cutoff is given before trim. The specification allows 1 MHz within 25% at the default code
+at every corner with mismatch. The nominal cutoff sits 10.6% above the low limit at ss_cold and
+10.0% under the high limit at ff_hot. Over forty mismatch samples a corner the extracted filter
+gives 787 kHz to 896 kHz at ss_cold, 957 kHz to 1.067 MHz at tt and 1.083 MHz to 1.197 MHz at
+ff_hot, with a sigma of 2.6% to 3.4% (cutoff_samples40 in ``signoff run
+signoff/rota_logband.toml``). At ss_cold the mean less three sigma is 745 kHz, so by a normal fit
+about 0.2% of parts at that corner fall below 750 kHz before trim.
 
 Performance
 -----------
@@ -197,13 +201,23 @@ Each cell gives the least figure, the tt figure and the greatest figure over the
      - Model
    * - Cutoff at code 3, 10 mismatch samples a corner
      - 750 kHz to 1.25 MHz
-     - 775 / 934 to 1008 / 1140 kHz
-     - 786 / 950 to 1011 / 1137 kHz
-     - 813 / 976 / 1110 kHz (no mismatch)
+     - 781 / 947 to 1041 / 1179 kHz
+     - 795 / 964 to 1067 / 1197 kHz
+     - 838 / 1006 / 1143 kHz (no mismatch)
+   * - Cutoff at code 3, 40 mismatch samples a corner
+     - 750 kHz to 1.25 MHz
+     - 761 / 921 to 1047 / 1180 kHz
+     - 787 / 957 to 1067 / 1197 kHz
+     -
+   * - Mean less and plus three sigma of those 40 samples
+     - 750 kHz to 1.25 MHz (stretch)
+     - 740 kHz at ss_cold to 1209 kHz at ff_hot
+     - 745 kHz at ss_cold to 1216 kHz at ff_hot
+     -
    * - Model cutoff against the transistors, code 3
      - within 5%
-     - 0.81 / 0.81 / 1.45%
-     - 0.98 / 0.98 / 1.61%
+     - 0.83 / 0.83 / 1.48%
+     - 1.00 / 1.00 / 1.65%
      -
    * - THD, 100 kHz at modulation index 0.5
      - at most -40 dBc (stretch -46 dBc)
@@ -212,47 +226,47 @@ Each cell gives the least figure, the tt figure and the greatest figure over the
      - not modelled (see below)
    * - Dynamic range, 1 kHz to 1 MHz, .noise estimate
      - at least 54 dB
-     - 52.83 / 53.20 / 53.20 dB
-     - 52.77 / 53.15 / 53.15 dB
+     - 52.95 / 53.35 / 53.35 dB
+     - 52.89 / 53.30 / 53.30 dB
      -
    * - Input-referred noise, 1 kHz to 1 MHz, .noise estimate
      -
      -
-     - 9.96 / 9.96 / 10.41 nA rms
+     - 9.79 / 9.79 / 10.26 nA rms
      -
    * - Power, code 3
      - at most 360 uW at tt
-     - 342 uW
-     - 342 uW
+     - 346 uW
+     - 346 uW
      -
    * - Passband gain at 100 kHz
      - -2 dB to 2 dB
-     - -0.77 / -0.25 / +0.02 dB
+     - -0.76 / -0.25 / +0.01 dB
      - -0.52 / -0.24 / -0.14 dB
      -
    * - Rejection at 4 MHz against 100 kHz
      - at least 18 dB
-     - 23.1 / 24.5 / 25.7 dB
-     - 23.5 / 24.5 / 25.1 dB
+     - 22.6 / 24.0 / 25.3 dB
+     - 23.0 / 24.0 / 24.8 dB
      -
    * - Start-up to 1% after the supply ramp
      - at most 50 us
-     - 35.7 / 41.3 / 47.1 us
-     - 35.7 / 41.3 / 47.2 us
+     - 35.6 / 41.4 / 47.3 us
+     - 35.8 / 41.4 / 47.4 us
      -
    * - DC output current, codes 0, 3 and 7
      - 7 uA to 9 uA
-     - 7.27 / 7.95 / 8.79 uA
-     - 7.54 / 7.94 / 8.54 uA
+     - 7.27 / 7.95 / 8.78 uA
+     - 7.54 / 7.95 / 8.53 uA
      -
    * - Least diode current at full scale, 0.9 f_c and 1.41 f_c
      - at least 0.25 uA
-     - 1.17 / 1.17 / 1.48 uA
+     - 1.13 / 1.13 / 1.46 uA
      - not run
      -
    * - Least V_DS - V_DSsat of the state sinks, code 7, full scale
      - at least 50 mV
-     - 113 / 172 / 251 mV
+     - 104 / 163 / 244 mV
      - not run
      -
    * - Least V_DS of the input common-gate device
@@ -266,10 +280,10 @@ Each cell gives the least figure, the tt figure and the greatest figure over the
      - 57.7 / 60.4 / 64.9 deg
      -
 
-The rows of DC output current, least diode current, sink margin and input V_DS are the
-project's own margins, not rows of the specification. The
-dynamic range misses its row by 0.85 dB to 1.23 dB; the record of three attempts and the noise
-budget are in doc/noise.rst, and the row stays open. THD meets its row at every corner and misses
+The forty-sample cutoff rows and the rows of DC output current, least diode current, sink
+margin and input V_DS are the project's own, not rows of the specification. The dynamic range
+misses its row by 0.70 dB to 1.11 dB; the record of three attempts and the noise budget are in
+doc/noise.rst, and the row stays open. THD meets its row at every corner and misses
 the -46 dBc stretch row at ss_cold.
 
 Frequency response
@@ -298,11 +312,11 @@ Distortion
 .. image:: thd.png
 
 THD of a 100 kHz tone at code 3 against modulation index on the extracted core at tt
-(``make plots``): -71.0 dBc at 0.1, -56.3 dBc at 0.5 and -49.3 dBc at 0.9. The distortion comes
+(``make plots``): -70.9 dBc at 0.1, -56.3 dBc at 0.5 and -49.3 dBc at 0.9. The distortion comes
 mostly from the elements' departure from an exponential, and the collector swing adds some
 through the elements' drain-induced barrier lowering.
 The model's elements are ideal exponentials, so its THD against modulation index sits at its
-numerical floor (-157.6 dBc from 0.1 to 0.9, ``make model-records``) and is not a figure of the
+numerical floor (-157.8 dBc from 0.1 to 0.9, ``make model-records``) and is not a figure of the
 filter. Use the transistor figures for distortion.
 
 Power
@@ -322,19 +336,19 @@ Power
      - 6
      - 7
    * - Power at tt (uW)
-     - 228
-     - 266
-     - 304
-     - 342
-     - 380
-     - 418
-     - 456
-     - 494
+     - 229
+     - 268
+     - 307
+     - 346
+     - 385
+     - 424
+     - 463
+     - 502
 
 Quiet supply power on the extracted core at tt, from the last 10 us of a 100 us transient
 (``make plots``). The cells' currents scale with the code, so above code 3 the filter draws more
-than the 360 uW that the specification holds at the default code. At code 3 the power is 239 uW
-at ss_cold and 459 uW at ff_hot (filter_tran, extracted run).
+than the 360 uW that the specification holds at the default code. At code 3 the power is 242 uW
+at ss_cold and 465 uW at ff_hot (filter_tran, extracted run).
 
 Element law and speed
 ---------------------
@@ -459,7 +473,7 @@ to build/model/. ``make model-check`` runs the model's self-check against known 
 ``make records`` makes the long records at the three corners.
 
 For a full-scale step at tt and code 3 (input from 8 uA to 14.4 uA) the model gives 5.8%
-overshoot and settles to 1% in 1.13 us (``make model-records``; waveform in
+overshoot and settles to 1% in 1.10 us (``make model-records``; waveform in
 build/model/model_runs/step_tt.txt).
 
 The model carries the cutoff, the passband gain and the step response. It does not carry
@@ -468,7 +482,7 @@ distortion, noise, start-up or the stopband beyond the elements' first pole.
 Known limits
 ------------
 
-- Dynamic range: 52.77 dB to 53.15 dB against 54 dB on the extracted core.
+- Dynamic range: 52.89 dB to 53.30 dB against 54 dB on the extracted core.
 - THD at ss_cold: -45.0 dBc, inside the -40 dBc row but outside the -46 dBc stretch row.
 - Start-up: the output sinks up to 61 uA for about 3 us at ss_cold during the supply ramp
   (13 uA at tt, and 105 uA at ss with low passives in ``make crossings``); your next stage must

@@ -344,8 +344,9 @@ sign-off cover it.
      - The faster loop lowers the element lag that the cutoff was centred with, by about 3% at
        every corner (core_cutoff 978 kHz, 819 kHz and 1.108 MHz at tt, ss_cold and ff_hot).
      - minor
-     - Not recentred: the least cutoff over ten samples at ss_cold stays at 786 kHz against
-       750 kHz (cutoff, extracted).
+     - Recentred after forty samples at ss_cold gave 745 kHz: the I_T mirror is 45:7 in place
+       of 25:4 (2.9% up). The least of forty samples is 787 kHz at ss_cold (cutoff_samples40,
+       extracted).
    * - E4
      - The HBTE peaks by about 20 dB near 180 kHz at 100 nA, which the loop-gain bench does not
        predict.

@@ -377,3 +377,23 @@ Parameter header not found
 Noise plot refused a full sweep
    The noise-density plot wanted at least 100 points, but 1 kHz to 10 MHz at 20 points a decade
    gives 81, so make plots failed. The minimum is 80.
+
+Cutoff centring
+---------------
+
+Cutoff under its window for some mismatch samples at ss_cold
+   The faster element loop lowered the cutoff by about 3% at every corner and the cutoff was not
+   recentred, so at code 3 the nominal ss_cold sat 7% above the low limit (805 kHz) and ff_hot
+   13% under the high limit (1.092 MHz). The cutoff row ran ten samples a corner, whose least
+   was 786 kHz. Over forty samples at ss_cold (filter_ac on the extracted core) sample 25 gave
+   745.4 kHz, with a sigma of 3.5% and the mean less three sigma at 724 kHz. The mirror from the
+   DAC sum into itn is now 45:7 in place of 25:4, which raises I_T and the cutoff by 2.9%. Its
+   output line's gate capacitors were cut by an eighth, so that the 20 added unit gates leave
+   the line's corner near where it was (I_T settles in 22.0 us against 21.0 us, bias_dc at
+   ss_cold). Over forty samples the least cutoff at ss_cold is now 787 kHz and the greatest at
+   ff_hot 1.197 MHz, and the sigma at ss_cold is 3.4% (cutoff_samples40, extracted). The mean
+   less three sigma at ss_cold is 745 kHz, still under 750 kHz, so the stretch row
+   cutoff_samples40_3sigma is missed there. A larger step was not taken, because the cutoff at
+   code 7 at ff_hot is already 2.479 MHz against the 2.5 MHz of its stretch row. At ss with low
+   passives, a crossing outside sign-off, the cutoff at code 7 is now 2.544 MHz and misses that
+   stretch row (make crossings).

@@ -168,8 +168,8 @@ channel noise of the element device in weak inversion is 1.6 to 1.8 times 2qI at
 assumed. The elements' share does not fall with C and I_D, because most of it is the diodes'
 and copies' own noise at their DC, which the class-A bias sets. With every other group at zero
 the elements alone would give 55.4 dB at ss_cold, and the other groups cost 2.3 dB between
-them. Reaching 54 dB at every corner on the schematic would need about 1.2 dB more,
-about a quarter less noise power, which at this power would have to come out of the readout,
+them. Reaching 54 dB at every corner on the schematic would need about 1.1 dB more,
+about a fifth less noise power, which at this power would have to come out of the readout,
 bias, input and loop-mirror groups together. By the plan's fit, doubling C and I_D once
 more (s near 10) would gain about 1 dB and would add about 150 uW of sink and readout current,
 far beyond the 360 uW of the specification.
@@ -191,6 +191,15 @@ Its excess noise fell from 0.87 to 0.62 of the element's at 1 uA and from 0.20 t
 signoff/rota_logband.toml``) and 53.20, 53.08 and 52.83 dB on the schematic (``signoff run
 signoff/rota_logband_schematic.toml``). It was not made as an attempt on this row and is not
 counted as one.
+
+The cutoff was then recentred over mismatch: the mirror into itn is 45:7 in place of 25:4, so
+I_T and the cutoff rose by 2.9%. At tt the input-referred noise density fell by about 1% from
+10 kHz to 500 kHz and by 2.7% at 1 MHz (filter_noise's run deck before and after the change, rerun
+outside the repository to print the density), and the dynamic range rose by 0.12 to 0.19 dB:
+53.30, 53.22 and 52.89 dB at tt, ss_cold and ff_hot on the extracted core (``signoff run
+signoff/rota_logband.toml``) and 53.35, 53.27 and 52.95 dB on the schematic (``signoff run
+signoff/rota_logband_schematic.toml``). This is the best figure of the row. The change was made
+for the cutoff row and is not counted as an attempt on this one.
 
 The analysis for an out-of-reach record rests on these three attempts, the trial runs and the
 fit in the plan, the third revision's review (V3), and the table above. Only the owner of the

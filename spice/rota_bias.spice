@@ -126,55 +126,85 @@ XMdac2_cascode dac2_top ref_cascode dac2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=
 XMdac2_switch tune_diode code2 dac2_top vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long, low leakage when off
 Cw_dac tune_diode vss 20f $ wire estimate, DAC sum across the array
 
-* mirror the sum 25:4 into itn
+* mirror the sum 45:7 into itn
 * Each unit's cascode is 16 times wider and shares its gate line, so the unit keeps about 0.1 V
 * of V_SD at every code and corner. Both sides repeat the same unit, cascode and resistor, so the
-* ratio is set by counts alone.
-XRtune_diode0 vdd tune_diode_r0 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode1 tune_diode_r0 tune_diode_r1 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode2 tune_diode_r1 tune_diode_r2 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode3 tune_diode_r2 tune_diode_r3 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode4 tune_diode_r3 tune_diode_r4 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode5 tune_diode_r4 tune_diode_r5 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode6 tune_diode_r5 tune_diode_r6 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode7 tune_diode_r6 tune_diode_r7 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode8 tune_diode_r7 tune_diode_r8 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode9 tune_diode_r8 tune_diode_r9 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode10 tune_diode_r9 tune_diode_r10 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode11 tune_diode_r10 tune_diode_r11 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode12 tune_diode_r11 tune_diode_r12 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode13 tune_diode_r12 tune_diode_r13 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode14 tune_diode_r13 tune_diode_r14 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode15 tune_diode_r14 tune_diode_r15 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode16 tune_diode_r15 tune_diode_r16 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode17 tune_diode_r16 tune_diode_r17 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode18 tune_diode_r17 tune_diode_r18 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode19 tune_diode_r18 tune_diode_r19 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode20 tune_diode_r19 tune_diode_r20 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode21 tune_diode_r20 tune_diode_r21 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode22 tune_diode_r21 tune_diode_r22 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode23 tune_diode_r22 tune_diode_r23 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XRtune_diode24 tune_diode_r23 tune_diode_source vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 25 against 4 on the output
-XMtune_diode0 tune_diode_mid0 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
+* ratio is set by counts alone. The ratio puts the nominal cutoff near the middle of its window
+* at ss_cold and ff_hot.
+XRtune_diode0 vdd tune_diode_r0 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode1 tune_diode_r0 tune_diode_r1 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode2 tune_diode_r1 tune_diode_r2 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode3 tune_diode_r2 tune_diode_r3 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode4 tune_diode_r3 tune_diode_r4 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode5 tune_diode_r4 tune_diode_r5 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode6 tune_diode_r5 tune_diode_r6 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode7 tune_diode_r6 tune_diode_r7 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode8 tune_diode_r7 tune_diode_r8 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode9 tune_diode_r8 tune_diode_r9 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode10 tune_diode_r9 tune_diode_r10 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode11 tune_diode_r10 tune_diode_r11 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode12 tune_diode_r11 tune_diode_r12 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode13 tune_diode_r12 tune_diode_r13 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode14 tune_diode_r13 tune_diode_r14 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode15 tune_diode_r14 tune_diode_r15 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode16 tune_diode_r15 tune_diode_r16 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode17 tune_diode_r16 tune_diode_r17 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode18 tune_diode_r17 tune_diode_r18 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode19 tune_diode_r18 tune_diode_r19 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode20 tune_diode_r19 tune_diode_r20 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode21 tune_diode_r20 tune_diode_r21 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode22 tune_diode_r21 tune_diode_r22 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode23 tune_diode_r22 tune_diode_r23 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode24 tune_diode_r23 tune_diode_r24 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode25 tune_diode_r24 tune_diode_r25 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode26 tune_diode_r25 tune_diode_r26 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode27 tune_diode_r26 tune_diode_r27 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode28 tune_diode_r27 tune_diode_r28 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode29 tune_diode_r28 tune_diode_r29 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode30 tune_diode_r29 tune_diode_r30 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode31 tune_diode_r30 tune_diode_r31 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode32 tune_diode_r31 tune_diode_r32 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode33 tune_diode_r32 tune_diode_r33 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode34 tune_diode_r33 tune_diode_r34 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode35 tune_diode_r34 tune_diode_r35 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode36 tune_diode_r35 tune_diode_r36 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode37 tune_diode_r36 tune_diode_r37 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode38 tune_diode_r37 tune_diode_r38 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode39 tune_diode_r38 tune_diode_r39 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode40 tune_diode_r39 tune_diode_r40 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode41 tune_diode_r40 tune_diode_r41 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode42 tune_diode_r41 tune_diode_r42 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode43 tune_diode_r42 tune_diode_r43 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XRtune_diode44 tune_diode_r43 tune_diode_source vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 45 against 7 on the output
+XMtune_diode0 tune_diode_mid0 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
 XMtune_diode_cascode0 tune_diode tune_diode tune_diode_mid0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
-XMtune_diode1 tune_diode_mid1 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
+XMtune_diode1 tune_diode_mid1 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
 XMtune_diode_cascode1 tune_diode tune_diode tune_diode_mid1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
-XMtune_diode2 tune_diode_mid2 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
+XMtune_diode2 tune_diode_mid2 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
 XMtune_diode_cascode2 tune_diode tune_diode tune_diode_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
-XMtune_diode3 tune_diode_mid3 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/25
+XMtune_diode3 tune_diode_mid3 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
 XMtune_diode_cascode3 tune_diode tune_diode tune_diode_mid3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
+XMtune_diode4 tune_diode_mid4 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
+XMtune_diode_cascode4 tune_diode tune_diode tune_diode_mid4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
+XMtune_diode5 tune_diode_mid5 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
+XMtune_diode_cascode5 tune_diode tune_diode tune_diode_mid5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
+XMtune_diode6 tune_diode_mid6 tune_diode tune_diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit, I_T/45
+XMtune_diode_cascode6 tune_diode tune_diode tune_diode_mid6 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 16 times the unit W/L
 
 * filter the gate line of the output units
 * The corner of about 30 kHz keeps the DAC and reference noise under the shot noise of I_T.
 XRtune_filter tune_diode tune_gate vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kOhm
-XCtune0 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gate capacitor, 3.4 pF
-XCtune1 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gate capacitor, 3.4 pF
+XCtune0 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17.5 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gate capacitor, 3.0 pF, so that the 45 unit gates leave the corner in place
+XCtune1 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17.5 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gate capacitor, 3.0 pF, so that the 45 unit gates leave the corner in place
 
 * source I_T into itn
-XRtune0 vdd tune_r0 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
-XRtune1 tune_r0 tune_r1 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
-XRtune2 tune_r1 tune_r2 vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
-XRtune3 tune_r2 tune_source vss sky130_fd_pr__res_high_po_0p35 l=3.25 $ resistor unit, 0.16 V at code 7
+XRtune0 vdd tune_r0 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune1 tune_r0 tune_r1 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune2 tune_r1 tune_r2 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune3 tune_r2 tune_r3 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune4 tune_r3 tune_r4 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune5 tune_r4 tune_r5 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune6 tune_r5 tune_source vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
 XMtune0 tune_mid0 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
 XMtune_cascode0 itn tune_diode tune_mid0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 XMtune1 tune_mid1 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
@@ -225,5 +255,45 @@ XMtune23 tune_mid23 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=
 XMtune_cascode23 itn tune_diode tune_mid23 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 XMtune24 tune_mid24 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
 XMtune_cascode24 itn tune_diode tune_mid24 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune25 tune_mid25 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode25 itn tune_diode tune_mid25 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune26 tune_mid26 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode26 itn tune_diode tune_mid26 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune27 tune_mid27 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode27 itn tune_diode tune_mid27 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune28 tune_mid28 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode28 itn tune_diode tune_mid28 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune29 tune_mid29 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode29 itn tune_diode tune_mid29 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune30 tune_mid30 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode30 itn tune_diode tune_mid30 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune31 tune_mid31 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode31 itn tune_diode tune_mid31 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune32 tune_mid32 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode32 itn tune_diode tune_mid32 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune33 tune_mid33 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode33 itn tune_diode tune_mid33 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune34 tune_mid34 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode34 itn tune_diode tune_mid34 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune35 tune_mid35 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode35 itn tune_diode tune_mid35 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune36 tune_mid36 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode36 itn tune_diode tune_mid36 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune37 tune_mid37 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode37 itn tune_diode tune_mid37 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune38 tune_mid38 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode38 itn tune_diode tune_mid38 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune39 tune_mid39 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode39 itn tune_diode tune_mid39 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune40 tune_mid40 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode40 itn tune_diode tune_mid40 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune41 tune_mid41 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode41 itn tune_diode tune_mid41 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune42 tune_mid42 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode42 itn tune_diode tune_mid42 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune43 tune_mid43 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode43 itn tune_diode tune_mid43 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
+XMtune44 tune_mid44 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
+XMtune_cascode44 itn tune_diode tune_mid44 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 Cw_itn itn vss 30f $ wire estimate, pin to the core
 .ends rota_bias

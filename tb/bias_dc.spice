@@ -64,7 +64,7 @@ echo "itn_ua = $&itn_now"
 echo "itn_pin_v = $&v(itn)"
 echo "bias_supply_ua = $&isupply"
 
-* step the code and compare I_T with (code + 1) x 1.5625 uA x T/300.15 K
+* step the code and compare I_T with (code + 1) x 45/28 uA x T/300.15 K
 set errmax = 0
 foreach code 0 1 2 3 4 5 6 7
   let c0 = ($code - 2*floor($code/2))*$vddv
@@ -74,7 +74,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vcode1 dc = $&c1
   alter vcode2 dc = $&c2
   op
-  let ideal = ($code + 1)*1.5625e-6*v(tratio)
+  let ideal = ($code + 1)*45e-6/28*v(tratio)
   let err = (i(vitn)/ideal - 1)*100
   let worst = max(abs(err), $errmax)
   set errmax = "$&worst"

@@ -25,7 +25,7 @@ Brg vdd vrg I = 1u*(temper+273.15)/300.15
 Xrg vrg vrg rail_source 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning current I_T = I_D/2
-Bitn vdd itn I = {(code+1)*1.5625u}*(temper+273.15)/300.15
+Bitn vdd itn I = {(code+1)*45u/28}*(temper+273.15)/300.15
 
 * input current I_IN + I_B, small signal on top
 Bin vdd in I = 8u+{bias_units}*1u*(temper+273.15)/300.15

@@ -16,7 +16,7 @@ set lambda_n 0.5
 set loop_gain 1.0
 set id_per_it 2.0
 set ir_per_it 2.0
-set bench_it_unit 1.5625e-6
+set bench_it_unit [expr {45e-6 / 28}]
 set bench_ib_units 7
 
 source [file join [file dirname [info script]] model_lib.tcl]

@@ -42,29 +42,35 @@ least, the tt and the greatest figure over the corners (for THD the best, tt and
 | HBTE local-loop phase margin at 1 uA | at least 45 deg | 56.7 / 57.3 / 58.6 deg | schematic only | | met |
 | HBTE local-loop phase margin at 16 uA | at least 45 deg | 58.8 / 58.9 / 59.4 deg | schematic only | | met |
 | Phase margin of the other loops | at least 45 deg | 57.8 / 60.4 / 64.9 deg | 57.7 / 60.4 / 64.9 deg | | met |
-| Passband gain at 100 kHz | -2 dB to 2 dB | -0.77 / -0.25 / +0.02 dB | -0.52 / -0.24 / -0.14 dB | | met |
-| Rejection at 4 MHz against 100 kHz | at least 18 dB | 23.1 / 24.5 / 25.7 dB | 23.5 / 24.5 / 25.1 dB | | met |
-| Start-up to 1% after the supply ramp | at most 50 us | 35.7 / 41.3 / 47.1 us | 35.7 / 41.3 / 47.2 us | | met |
-| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 775 / 934 to 1008 / 1140 kHz | 786 / 950 to 1011 / 1137 kHz | 813 / 976 / 1110 kHz | met |
-| Cutoff at code 0 (stretch) | 187.5 kHz to 312.5 kHz | 216 / 260 / 302 kHz | 215 / 259 / 299 kHz | 200 / 240 / 274 kHz | met |
-| Cutoff at code 7 (stretch) | 1.5 MHz to 2.5 MHz | 1.73 / 2.09 / 2.36 MHz | 1.78 / 2.14 / 2.40 MHz | 1.65 / 1.99 / 2.26 MHz | met |
-| Model cutoff against the transistors, code 3 | within 5% | 0.81 / 0.81 / 1.45% | 0.98 / 0.98 / 1.61% | | met |
+| Passband gain at 100 kHz | -2 dB to 2 dB | -0.76 / -0.25 / +0.01 dB | -0.52 / -0.24 / -0.14 dB | | met |
+| Rejection at 4 MHz against 100 kHz | at least 18 dB | 22.6 / 24.0 / 25.3 dB | 23.0 / 24.0 / 24.8 dB | | met |
+| Start-up to 1% after the supply ramp | at most 50 us | 35.6 / 41.4 / 47.3 us | 35.8 / 41.4 / 47.4 us | | met |
+| Cutoff at code 3, 10 mismatch samples a corner | 750 kHz to 1.25 MHz | 781 / 947 to 1041 / 1179 kHz | 795 / 964 to 1067 / 1197 kHz | 838 / 1006 / 1143 kHz | met |
+| Cutoff at code 3, 40 mismatch samples a corner (project) | 750 kHz to 1.25 MHz | 761 / 921 to 1047 / 1180 kHz | 787 / 957 to 1067 / 1197 kHz | | met |
+| Mean less and plus three sigma of those 40 (project, stretch) | 750 kHz to 1.25 MHz | 740 kHz at ss_cold to 1209 kHz at ff_hot | 745 kHz at ss_cold to 1216 kHz at ff_hot | | missed at ss_cold |
+| Cutoff at code 0 (stretch) | 187.5 kHz to 312.5 kHz | 221 / 267 / 309 kHz | 220 / 265 / 307 kHz | 206 / 248 / 282 kHz | met |
+| Cutoff at code 7 (stretch) | 1.5 MHz to 2.5 MHz | 1.79 / 2.17 / 2.45 MHz | 1.84 / 2.22 / 2.48 MHz | 1.71 / 2.05 / 2.33 MHz | met |
+| Model cutoff against the transistors, code 3 | within 5% | 0.83 / 0.83 / 1.48% | 1.00 / 1.00 / 1.65% | | met |
 | THD, 100 kHz at modulation index 0.5 | at most -40 dBc | -58.0 / -58.0 / -45.7 dBc | -56.5 / -56.5 / -45.0 dBc | not modelled | met (stretch -46 dBc missed at ss_cold) |
-| Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 52.83 / 53.20 / 53.20 dB | 52.77 / 53.15 / 53.15 dB | | open |
-| Power at tt | at most 360 uW | 342 uW | 342 uW | | met |
-| Least D_1, D_2 current at full scale, 0.9 f_c and 1.41 f_c (project) | at least 0.25 uA | 1.17 / 1.17 / 1.48 uA | not run | | met |
-| Least V_DS - V_DSsat of the state sinks, code 7, full scale (project) | at least 50 mV | 113 / 172 / 251 mV | not run | | met |
+| Dynamic range, .noise estimate, 1 kHz to 1 MHz | at least 54 dB | 52.95 / 53.35 / 53.35 dB | 52.89 / 53.30 / 53.30 dB | | open |
+| Power at tt | at most 360 uW | 346 uW | 346 uW | | met |
+| Least D_1, D_2 current at full scale, 0.9 f_c and 1.41 f_c (project) | at least 0.25 uA | 1.13 / 1.13 / 1.46 uA | not run | | met |
+| Least V_DS - V_DSsat of the state sinks, code 7, full scale (project) | at least 50 mV | 104 / 163 / 244 mV | not run | | met |
 | Least V_DS of the input common-gate device (project) | at least 0.1 V | 0.138 / 0.498 / 0.839 V | 0.138 / 0.498 / 0.839 V | | met |
-| DC output current, codes 0, 3, 7 (project) | 7 uA to 9 uA | 7.27 / 7.95 to 8.11 / 8.79 uA | 7.54 / 7.94 to 8.11 / 8.54 uA | | met |
+| DC output current, codes 0, 3, 7 (project) | 7 uA to 9 uA | 7.27 / 7.94 to 8.11 / 8.78 uA | 7.54 / 7.93 to 8.11 / 8.53 uA | | met |
 
-The last four rows are the project's own. The class-A and sink rows read each device's own
-current and saturation voltage, which the extraction renumbers, so they are judged on the
-schematic only. The planted circuit faults (a DAC branch drawn with one unit too few, caught by
-the cutoff row, and the output cascode's gate on the wrong line, caught by output_dc) are
-[[fault]] entries of signoff/rota_logband.toml. Rows not met are listed with their best figures
-and reasons in signoff/pending, which CI prints. The noise budget and the three attempts on the
-dynamic range are in doc/noise.rst. The datasheet, doc/datasheet.rst, gives the cutoff at every
-code and corner, power at every code, the element's speed at its loads and the main curves.
+Rows marked (project) are the project's own. The forty-sample cutoff rows are cutoff_samples40,
+which every sample must meet, and cutoff_samples40_3sigma, a stretch row that prints the mean
+less and plus three sigma. At ss_cold the mean less three sigma is 745 kHz on the extracted
+core, just under the window, so by a normal fit about 0.2% of parts there fall below 750 kHz
+before trim. The class-A and sink rows read each device's own current and saturation voltage,
+which the extraction renumbers, so they are judged on the schematic only. The planted circuit
+faults (a DAC branch drawn with one unit too few, caught by the cutoff row, and the output
+cascode's gate on the wrong line, caught by output_dc) are [[fault]] entries of
+signoff/rota_logband.toml. Rows not met are listed with their best figures and reasons in
+signoff/pending, which CI prints. The noise budget and the three attempts on the dynamic range
+are in doc/noise.rst. The datasheet, doc/datasheet.rst, gives the cutoff at every code and
+corner, power at every code, the element's speed at its loads and the main curves.
 
 ## The drawn core
 
@@ -80,7 +86,7 @@ The bias block, the input buffer and the expander stay schematic.
 | Area | 388,954 um2 (0.39 mm2, bounding box) | `signoff run signoff/rota_core.toml` |
 | DRC (KLayout and Magic rules) | clean | `signoff run signoff/rota_core.toml` |
 | LVS against spice/rota_core.spice | clean | `signoff run signoff/rota_core.toml` |
-| Cutoff of the core alone, bench bias lines (core_cutoff), tt / ss_cold / ff_hot | 978 kHz / 819 kHz / 1.108 MHz (limit 750 kHz to 1.25 MHz) | `signoff run signoff/rota_core.toml` |
+| Cutoff of the core alone, bench bias lines (core_cutoff), tt / ss_cold / ff_hot | 1.008 MHz / 844 kHz / 1.142 MHz (limit 750 kHz to 1.25 MHz) | `signoff run signoff/rota_core.toml` |
 | Planted layout fault (one copy's gate on the other cell's diode) | caught by LVS | `signoff run signoff/rota_core.toml` |
 
 ![rota_core layout](doc/rota_core_layout.png)
@@ -155,10 +161,10 @@ noise and errors cancel in the cell gain I_r / I_D.
 | rota_hbte | element nfet_01v8_lvt W=360 L=0.25, PMOS-input servo amplifier with an output cascode, PMOS follower with a floor and a bias that tracks the element at about one times, collector capacitor with a lead resistor, feed capacitor |
 | rota_core | cells 1 and 2, copies with regulated cascodes, loop mirror with a tracking cascode bias, I_Y, sinks and readout units, tuning and rail-gate filters, rail driver |
 | rota_input | regulated cascode at vinref, filtered I_B source, cascoded lvt PMOS mirror, vinref filter |
-| rota_bias | reference, bias lines, binary DAC with the 25:4 mirror into itn, vcref, vinref, rail reference and the vrg amplifier |
+| rota_bias | reference, bias lines, binary DAC with the 45:7 mirror into itn, vcref, vinref, rail reference and the vrg amplifier |
 | rota_expander | copy of R_2 (twice N_2) under a regulated cascode, I_B - I_Y source into the copy's drain |
 
-The whole filter draws 342 uW at tt on the schematic and 342 uW with the extracted core
+The whole filter draws 346 uW at tt on the schematic and 346 uW with the extracted core
 (filter_tran, the runs named under Results).
 
 Bias lines are gate voltages, each defined by the unit device it biases:
@@ -168,7 +174,7 @@ Bias lines are gate voltages, each defined by the unit device it biases:
 | vbn | nfet_01v8 W=2 L=4 | I_U = 1 uA x T/300.15 K |
 | vbp | pfet_01v8_lvt W=4 L=4 | I_U |
 | vcp | cascode gate for vbp units, about 0.25 V below vdd at the unit's drain | |
-| itn | current I_T = (code + 1) x 1.5625 uA x T/300.15 K into the core's tuning diode (nfet_01v8 W=64 L=4 over 14 kOhm) | |
+| itn | current I_T = (code + 1) x 45/28 uA x T/300.15 K (1.607 uA a step at 27 C) into the core's tuning diode (nfet_01v8 W=64 L=4 over 14 kOhm) | |
 | vcn | nfet_01v8_lvt cascode gate that holds N_1's drain near vcref | |
 | vrg | gate of one rail-driver unit (nfet_01v8_lvt W=8 L=0.5 at I_U) with its source at 0.51 V | |
 | vcref | 0.80 V, collector level of every element | |
@@ -193,8 +199,8 @@ offset from the same deck, the element's lag at its three loads over current
 which C m is fitted with the model's own equations. It then runs the whole filter's filter_ac at
 the default code and prints fc_error_pct, the model's error against that cutoff. In sign-off
 this is the bench model of signoff/rota_logband.toml, and `make model` runs it at one point.
-The model is within 1.61% at code 3 at every corner, within 2.5% from code 1 to 5, and 5.7% to
-8.6% low at codes 0 and 7 (doc/datasheet.rst). Its elements are ideal exponentials, so it
+The model is within 1.65% at code 3 at every corner, within 2.7% from code 1 to 5, and 6.0% to
+8.1% low at codes 0 and 7 (doc/datasheet.rst). Its elements are ideal exponentials, so it
 carries no distortion.
 
 ## Notes for the next stage
