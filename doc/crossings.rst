@@ -88,9 +88,11 @@ only and is given for reference.
      - 354
 
 Every row of the specification holds at these points except the dynamic range, which misses
-everywhere as it does at the sign-off corners. Every one of the forty mismatch samples meets
-the cutoff window at each point. The stretch row of the cutoff at code 0 holds at these points,
-and so does the one at code 7 except at ss with low passives, where the cutoff at code 7 is
+everywhere as it does at the sign-off corners. Every one of the forty mismatch samples meets the
+cutoff window at each point. The stretch row of the cutoff at code 0 holds at these points, and
+so does the one at code 7 except at ss with low passives, where the cutoff at code 7 is
 2.544 MHz against 2.5 MHz. The sinks' headroom at code 7 was not run at these points, because
 make sim runs filter_margins at code 3 only (least V_DS - V_DSsat there: 0.35, 0.25, 0.32 and
-0.28 V). The start-up peak is the spike described in doc/failures.rst.
+0.28 V). The start-up peak is what the testbench's next stage sources while vr comes up,
+because the filter does not limit it, and a reference that comes up with the supply gives more
+(doc/failures.rst).

@@ -39,7 +39,10 @@ Pins
    * - iout
      - out
      - Filtered current, sunk from your next stage: 8 uA DC, 0 dB in band. The pin must stay
-       high enough for the output cascode; a PMOS cascode mirror from the supply fits.
+       at or above about 0.89 V at 1.62 V, because the output cascode's source sits near
+       0.79 V. The rows hold with the testbench's next stage, a pfet_01v8_lvt 40/1 cascode
+       mirror with its mirror gate on its input and its cascode gate 0.75 V below vdd. A
+       self-biased cascode mirror leaves the pin lower, and THD then fails its row.
    * - iref
      - in
      - PTAT reference, 1 uA at 27 C, sourced into the pin, which sits near 0.52 V.
@@ -49,6 +52,13 @@ Pins
    * - vdd, vss
      - supply
      - 1.62 V to 1.98 V.
+
+With the testbench's next stage the pin sits at 0.885 V at ss_cold, and a 100 kHz tone at
+modulation index 0.5 moves it between 0.85 V and 0.93 V (operating point of filter_ac's deck and
+filter_thd's deck on the extracted core, rerun outside the repository to print the pin). In a
+trial of filter_thd's deck at ss_cold with a plain self-biased lvt cascode mirror as the next
+stage (W/L 8/2 under 8/1, 25 kOhm between the gates), the pin fell to 0.54 V to 0.69 V and THD
+was -16.2 dBc.
 
 Operating conditions
 --------------------
@@ -484,7 +494,9 @@ Known limits
 
 - Dynamic range: 52.89 dB to 53.30 dB against 54 dB on the extracted core.
 - THD at ss_cold: -45.0 dBc, inside the -40 dBc row but outside the -46 dBc stretch row.
-- Start-up: the output sinks up to 61 uA for about 3 us at ss_cold during the supply ramp
-  (13 uA at tt, and 105 uA at ss with low passives in ``make crossings``); your next stage must
-  tolerate it.
+- Start-up: at power-up, while the rail vr is still coming up, the output sinks for about 3 us
+  whatever current your next stage can source, because the filter does not limit it. With the
+  testbench's next stage and a reference that is on before the supply ramps, it reached 61 uA
+  at ss_cold and 13 uA at tt (filter_tran, extracted run). A reference that comes up with the
+  supply gives more. Your next stage must tolerate it.
 - Power above code 3 exceeds 360 uW.

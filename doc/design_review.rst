@@ -353,3 +353,8 @@ sign-off cover it.
      - minor
      - Open. Only an overload takes an element below 1 uA (class_a_margin); listed in
        doc/failures.rst.
+   * - E5
+     - The spike was given as a bound and any PMOS cascode mirror as fit for iout. The spike is
+       what the next stage sources, and the pin needs about 0.89 V.
+     - minor
+     - Documents corrected from filter_tran, filter_ac and filter_thd runs.

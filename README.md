@@ -131,7 +131,7 @@ the core, runs the sign-off of every configuration in signoff/ and prints signof
 | Pin | Direction | Description |
 |---|---|---|
 | iin | in | mixer current sunk from the pin, 8 uA DC, full scale at modulation index 0.8; held at vinref (0.55 V) |
-| iout | out | filtered current sunk from the next stage, 8 uA DC, 0 dB in band |
+| iout | out | filtered current sunk from the next stage, 8 uA DC, 0 dB in band; the pin must stay at or above about 0.89 V at 1.62 V (see the datasheet) |
 | iref | in | PTAT reference, 1 uA at 27 C, sourced into the pin, which sits near 0.52 V |
 | code0..code2 | in | static CMOS levels; f_c = 250 kHz x (code + 1), default code 3 |
 | vdd, vss | supply | 1.62 V to 1.98 V |
@@ -205,10 +205,14 @@ carries no distortion.
 
 ## Notes for the next stage
 
-- At power-up the output sinks a spike while the rail vr is still coming up: up to 61 uA for
-  about 3 us at ss_cold and 13 uA at tt (filter_tran, extracted run, startup_peak_ua), and up to
-  105 uA at ss with low passives (make crossings, schematic). The next stage must tolerate it
-  (doc/failures.rst).
+- At power-up, while the rail vr is still coming up, the output sinks for about 3 us whatever
+  current your next stage can source, because the filter does not limit it. With the
+  testbench's next stage and a reference that is on before the supply ramps, it reached 61 uA
+  at ss_cold and 13 uA at tt (filter_tran, extracted run, startup_peak_ua) and 105 uA at ss with
+  low passives (make crossings, schematic). A reference that comes up with the supply gives
+  more: 68 uA at tt with the same next stage, in a trial of filter_tran's deck outside the
+  repository with the reference current scaled by the supply during the ramp. Your next stage
+  must tolerate it (doc/failures.rst).
 - The DC output current is 7.3 uA to 8.8 uA over the corners and codes on the schematic.
 
 ## Crossings
