@@ -5,8 +5,7 @@ Sign-off runs the three corners of the specification. ``make crossings`` runs ev
 on the schematic, at the crossings of the ranges that those corners do not cover, and at slow
 and cold again for reference. Only the forty-sample cutoff row runs with mismatch. The figures
 below come from that run of the circuit with the recentred cutoff (45:7 mirror into itn), at
-code 3 unless a code is named. Power is bound at tt
-only and is given for reference.
+code 3 unless a code is named. Power is bound at tt only and is given for reference.
 
 .. list-table::
    :header-rows: 1

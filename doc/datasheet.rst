@@ -41,8 +41,8 @@ Pins
      - Filtered current, sunk from your next stage: 8 uA DC, 0 dB in band. The pin must stay
        at or above about 0.89 V at 1.62 V, because the output cascode's source sits near
        0.79 V. The rows hold with the testbench's next stage, a pfet_01v8_lvt 40/1 cascode
-       mirror with its mirror gate on its input and its cascode gate 0.75 V below vdd. A
-       self-biased cascode mirror leaves the pin lower, and THD then fails its row.
+       mirror with its mirror gate on its input and its cascode gate 0.75 V below vdd. The plain
+       self-biased cascode mirror tried below leaves the pin lower, and THD then fails its row.
    * - iref
      - in
      - PTAT reference, 1 uA at 27 C, sourced into the pin, which sits near 0.52 V.
@@ -494,8 +494,11 @@ Known limits
 
 - Dynamic range: 52.89 dB to 53.30 dB against 54 dB on the extracted core.
 - THD at ss_cold: -45.0 dBc, inside the -40 dBc row but outside the -46 dBc stretch row.
-- Start-up: at power-up, while the rail vr is still coming up, the output sinks for about 3 us
-  whatever current your next stage can source, because the filter does not limit it. With the
+- Cutoff at ss_cold: every one of forty mismatch samples is in the window, but the mean less
+  three sigma is 745 kHz, so by a normal fit about 0.2% of parts fall below 750 kHz before trim.
+- Start-up: at power-up, while the rail vr is still coming up, the output sinks for up to about
+  3 us (ss_cold; about 0.6 us at tt, above half the peak in trials of filter_tran's deck) whatever
+  current your next stage can source, because the filter does not limit it. With the
   testbench's next stage and a reference that is on before the supply ramps, it reached 61 uA
   at ss_cold and 13 uA at tt (filter_tran, extracted run). A reference that comes up with the
   supply gives more. Your next stage must tolerate it.

@@ -198,13 +198,13 @@ XCtune0 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17.5 ad=5.8 as=
 XCtune1 vdd tune_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17.5 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gate capacitor, 3.0 pF, so that the 45 unit gates leave the corner in place
 
 * source I_T into itn
-XRtune0 vdd tune_r0 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
-XRtune1 tune_r0 tune_r1 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
-XRtune2 tune_r1 tune_r2 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
-XRtune3 tune_r2 tune_r3 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
-XRtune4 tune_r3 tune_r4 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
-XRtune5 tune_r4 tune_r5 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
-XRtune6 tune_r5 tune_source vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.17 V at code 7
+XRtune0 vdd tune_r0 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
+XRtune1 tune_r0 tune_r1 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
+XRtune2 tune_r1 tune_r2 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
+XRtune3 tune_r2 tune_r3 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
+XRtune4 tune_r3 tune_r4 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
+XRtune5 tune_r4 tune_r5 vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
+XRtune6 tune_r5 tune_source vss sky130_fd_pr__res_high_po_0p35 l=1.86 $ resistor unit, 0.25 V at code 7
 XMtune0 tune_mid0 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit
 XMtune_cascode0 itn tune_diode tune_mid0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same as the diode-side cascode
 XMtune1 tune_mid1 tune_gate tune_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ tuning unit

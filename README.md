@@ -205,14 +205,15 @@ carries no distortion.
 
 ## Notes for the next stage
 
-- At power-up, while the rail vr is still coming up, the output sinks for about 3 us whatever
-  current your next stage can source, because the filter does not limit it. With the
-  testbench's next stage and a reference that is on before the supply ramps, it reached 61 uA
-  at ss_cold and 13 uA at tt (filter_tran, extracted run, startup_peak_ua) and 105 uA at ss with
-  low passives (make crossings, schematic). A reference that comes up with the supply gives
-  more: 68 uA at tt with the same next stage, in a trial of filter_tran's deck outside the
-  repository with the reference current scaled by the supply during the ramp. Your next stage
-  must tolerate it (doc/failures.rst).
+- At power-up, while the rail vr is still coming up, the output sinks for up to about 3 us
+  (ss_cold; about 0.6 us at tt) whatever current your next stage can source, because the filter
+  does not limit it. With the testbench's next stage and a reference that is on before the
+  supply ramps, it reached 61 uA at ss_cold and 13 uA at tt (filter_tran, extracted run,
+  startup_peak_ua) and 105 uA at ss with low passives (make crossings, schematic). A reference
+  that comes up with the supply gives more: 68 uA at tt with the same next stage, in a trial of
+  filter_tran's deck outside the repository with the reference current scaled by the supply
+  during the ramp. The durations come from trials of the same deck, above half the peak. Your
+  next stage must tolerate it (doc/failures.rst).
 - The DC output current is 7.3 uA to 8.8 uA over the corners and codes on the schematic.
 
 ## Crossings
